@@ -1,0 +1,59 @@
+# Tousar build, benches and sign-off
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/tousar.toml
+CHARACTERISE := benches/characterise.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RESULTS := build/characterise
+
+export TMPDIR ?= /tmp
+
+.PHONY: all main check build test signoff pending clean
+.PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision
+
+all: main
+
+include logic/logic.mk
+
+# nine DC inputs at typical, codes printed
+main: build
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+build: logic cdac-check
+
+# the array netlist is generated, so the committed copy must equal a fresh one
+cdac-check:
+	mkdir -p build/analog
+	$(PYTHON) analog/gen_cdac.py > build/analog/tousar_cdac.spice
+	cmp build/analog/tousar_cdac.spice analog/tousar_cdac.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: build test signoff pending
+
+# characterisation outside CI, results recorded in doc/
+characterise: switch-resistance dac-settling hold-droop comparator-decision
+
+switch-resistance dac-settling hold-droop comparator-decision: build
+	mkdir -p $(RESULTS)
+	@set -e; for corner in $(CORNERS_$@); do \
+		$(SIGNOFF) sim $(CHARACTERISE) $(subst -,_,$@) --corner $$corner | tee $(RESULTS)/$@.$$corner.txt; \
+	done
+
+CORNERS_switch-resistance := tt ss_cold ff_hot
+CORNERS_dac-settling := ss_cold
+CORNERS_hold-droop := ff_hot
+CORNERS_comparator-decision := ss_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements
+and the plan, and a second reading of the plan found three more cases. This
+table keeps each finding with its failing case, its severity, the fix that is
+now in the design and the test or run that covers it. Where the covering run is
+still to come, the part that will bring it is named and the item is on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A driver port named GND became node 0, so every pull-down input was tied
+       low and the nine codes at typical would have read 0, 0, 89 ... 1023.
+     - serious
+     - Ports are PULL_UP and PULL_DOWN and no node is called gnd.
+     - The convert bench, and a test that rejects a gnd node in every netlist of
+       the project and in the built logic netlist.
+   * - R2
+     - A standard-Vt sampling gate has a dead band near 0.9 V at ss_cold, so six
+       of the nine inputs and the sine fail.
+     - serious
+     - The sampling gate and the drivers' VCM switch use LVT devices, with the
+       PMOS n-well at VDD.
+     - The switch-resistance sweep over 0 to 1.2 V (make switch-resistance) and
+       the convert bench at every corner. Hold droop at ff_hot: make hold-droop.
+   * - R3
+     - The test mode lost its code, because loads came in multiples of 12 edges
+       and frames wrote decisions into the code.
+     - serious
+     - A separate code register written only by shifts, a shift on every edge
+       with TEST_EN and SCAN_EN high, and DEC registered at the end of the frame.
+     - The logic bench (load, read back on SCAN_OUT, frames on both sides of
+       T(k)). The testmode bench on transistors is still to come.
+   * - R4
+     - Rounding alone gave up to 0.875 LSB of endpoint-fit error, so the row
+       could flip after an unrelated change.
+     - serious
+     - Each code is resolved by the residue before its last decision, in units of
+       the unit group's own step, and clipped to its own cell.
+     - The convert bench, and tests of the resolving code with a known answer and
+       with a residue outside its cell.
+   * - R5
+     - Top-plate parasitics shrink the DAC range but not the input, so the
+       -0.5 dBFS sine clipped at the low-capacitance corner.
+     - serious
+     - Full scale is the converter's own range, and Cp is budgeted at 3% of the
+       array.
+     - Still to come with the model (clip margin at every corner).
+   * - R6
+     - Bracketing and bisecting each transition over the whole offset range did
+       not fit in the run time.
+     - serious
+     - Each T(k) is predicted from one frame's residue and then bisected over
+       ±0.5 LSB inside one transient.
+     - Still to come with the testmode bench.
+   * - R7
+     - The VREF closed form left out the bottom-plate parasitic, which adds about
+       7% of the energy.
+     - serious
+     - The closed form adds 0.5 VREF² Cb for each group, with Cb from the
+       netlist.
+     - The power bench, and tests of the closed form with a known Cb.
+   * - R8
+     - A forced test code with the input at full scale drove the top plates
+       beyond the rails.
+     - minor
+     - Superseded by T1. Testers keep the input within ±1.2 V differential of
+       T(k), which keeps both top plates between 0 and 1.2 V.
+     - The logic bench's frames away from T(k). A transistor run is still to
+       come.
+   * - R9
+     - The logic needs about 40 flip-flops, not 30, and overran its power line.
+     - minor
+     - Every register is counted, the code register and DOUT are clock-gated,
+       and the logic budget is 5.5 uW.
+     - The power bench, which prints the logic's share.
+   * - R10
+     - The PMOS input pair has about 80 mV of overdrive at ss_cold.
+     - minor
+     - A pfet_01v8 pair of about 7 um² with its n-well on the tail, and decision
+       time watched at ss_cold.
+     - make comparator-decision, with 0.1 LSB of input at ss_cold.
+   * - T1
+     - A test frame that replays the code only while the comparator agrees is an
+       ordinary conversion, so DEC always equals DOUT ≥ k and the testmode row
+       compares a conversion with itself. A first decision with a 5 mV memory
+       error would go unseen.
+     - serious
+     - In a test frame the groups above the code's lowest set bit j follow the
+       code whatever the comparator says, and DEC takes only the bit-j decision.
+     - The logic bench's memory-error case. The testmode bench is still to come.
+   * - T2
+     - A .noise run of a StrongARM has no defined operating point or bandwidth,
+       so its figure depends on the deck's stop frequency.
+     - serious
+     - The input pair is biased at the integration phase's currents and
+       voltages from a transient, and the noise is integrated over 1/(2T) with
+       T the measured integration time, at each corner.
+     - The comparator_noise bench.
+   * - T3
+     - Entering test mode in the middle of a frame loaded only four of the ten
+       bits under one reading of the rules.
+     - minor
+     - Any rising edge with TEST_EN and SCAN_EN high aborts the frame and shifts
+       one bit, that edge included. TEST_EN alone is sampled only at R0.
+     - The logic bench's mid-frame scan case.

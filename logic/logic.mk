@@ -1,0 +1,41 @@
+# SAR logic: synthesis, SPICE netlist and Icarus bench (from the project root)
+
+LOGIC_BUILD   := build/logic
+LOGIC_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_LIBERTY := $(LOGIC_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_MODELS  := $(LOGIC_CELLS)/verilog/primitives.v $(LOGIC_CELLS)/verilog/sky130_fd_sc_hd.v
+LOGIC_BENCH   := tests/logic/tousar_sar_tb.sv
+LOGIC_IVERILOG = iverilog -g2012 -DFUNCTIONAL -s tousar_sar_tb
+
+.PHONY: logic logic-bench
+
+logic: $(LOGIC_BUILD)/tousar_sar.v $(LOGIC_BUILD)/tousar_sar.spice
+
+$(LOGIC_BUILD)/tousar_sar.v: rtl/tousar_sar.sv logic/synth.tcl
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c logic/synth.tcl
+
+# Extraction writes build/extracted/CELL.spice for each cell the netlist uses
+$(LOGIC_BUILD)/tousar_sar.spice: $(LOGIC_BUILD)/tousar_sar.v logic/netlist_to_spice.py
+	cells=$$(python3 logic/netlist_to_spice.py --list-cells $<) && \
+	  signoff extract signoff/tousar.toml $$cells
+	python3 logic/netlist_to_spice.py $< --liberty $(LOGIC_LIBERTY) \
+	  --extracted build/extracted --output $@
+
+# Icarus runs of the bench on the RTL and on the synthesised netlist with the kit's cell models
+$(LOGIC_BUILD)/rtl_bench.log: rtl/tousar_sar.sv $(LOGIC_BENCH)
+	mkdir -p $(LOGIC_BUILD)
+	$(LOGIC_IVERILOG) -DUNIT_DELAY= -o $(LOGIC_BUILD)/rtl_bench.vvp $(LOGIC_MODELS) rtl/tousar_sar.sv $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BUILD)/rtl_bench.vvp > $@.part
+	mv $@.part $@
+
+$(LOGIC_BUILD)/gate_bench.log: $(LOGIC_BUILD)/tousar_sar.v $(LOGIC_BENCH)
+	$(LOGIC_IVERILOG) -DUNIT_DELAY=#1 -o $(LOGIC_BUILD)/gate_bench.vvp $(LOGIC_MODELS) $< $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BUILD)/gate_bench.vvp > $@.part
+	mv $@.part $@
+
+# Figures of both runs; under sign-off the SPICE netlist it simulates is compared with the
+# synthesised one, so a stale netlist counts as a failure.
+logic-bench: $(LOGIC_BUILD)/rtl_bench.log $(LOGIC_BUILD)/gate_bench.log
+	grep -h '^miss' $^ || true
+	python3 logic/bench_figures.py $^ $(if $(SIGNOFF_NETLIST),--spice $(SIGNOFF_NETLIST))

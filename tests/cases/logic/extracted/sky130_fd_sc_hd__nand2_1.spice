@@ -1,0 +1,4 @@
+* Stand-in for an extracted cell
+.subckt sky130_fd_sc_hd__nand2_1 B A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

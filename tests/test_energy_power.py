@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from tousar import energy, netlist, power, waves
+
+BINARY = [2 ** group for group in range(9)]
+
+
+def test_closed_form_of_ten_bits():
+    assert energy.closed_form_ideal() == pytest.approx(170.167, abs=1e-3)
+
+
+def test_charge_count_matches_the_closed_form():
+    counted = energy.mean_energy(BINARY, BINARY, vref=1.0, vcm=0.5)
+    assert counted == pytest.approx(energy.closed_form_ideal(), rel=1e-9)
+    assert energy.mean_energy(BINARY, BINARY, vref=2.0, vcm=1.0) == pytest.approx(4 * counted)
+
+
+def test_a_swapped_weight_moves_a_conversion():
+    swapped = list(BINARY)
+    swapped[8], swapped[7] = swapped[7], swapped[8]
+    ideal = energy.conversion_energy(700, BINARY, BINARY, vref=1.0, vcm=0.5)
+    moved = energy.conversion_energy(700, swapped, swapped, vref=1.0, vcm=0.5)
+    assert abs(moved - ideal) > 0.05 * ideal
+
+
+def test_bottom_plate_parasitic_adds_half_cv2_a_group():
+    cb = (np.full(9, 0.1), np.full(9, 0.1))
+    with_cb = energy.mean_energy(BINARY, BINARY, vref=1.0, vcm=0.5, bottom_parasitic=cb)
+    assert with_cb - energy.closed_form_ideal() == pytest.approx(9 * 0.5 * 0.1)
+
+
+def test_first_decision_direction():
+    # code 1023 keeps the P plates going to ground, so VREF feeds only the N side
+    only_n = energy.conversion_energy(1023, BINARY, [0.0] * 9, vref=1.0, vcm=0.5)
+    only_p = energy.conversion_energy(1023, [0.0] * 9, BINARY, vref=1.0, vcm=0.5)
+    assert only_n == pytest.approx(0.0)
+    assert only_p > 50
+
+
+def test_bin_centres_stand_for_the_mean():
+    mean = energy.mean_energy(BINARY, BINARY, vref=1.0, vcm=0.5)
+    bins = energy.mean_energy(BINARY, BINARY, codes=power.BIN_CODES, vref=1.0, vcm=0.5)
+    assert bins == pytest.approx(mean, rel=0.01)
+
+
+def test_bad_codes_and_weights_fail():
+    with pytest.raises(ValueError):
+        energy.conversion_energy(1024, BINARY, BINARY)
+    with pytest.raises(ValueError):
+        energy.conversion_energy(3, BINARY[:8], BINARY)
+
+
+def test_charge_of_known_currents():
+    time = np.linspace(0, 1e-6, 1001)
+    assert power.charge(time, np.full_like(time, 2e-6), 0.2e-6, 0.7e-6) == pytest.approx(1e-12)
+    ramp = 1e-6 * time / 1e-6
+    assert power.charge(time, ramp, 0.0, 1e-6) == pytest.approx(0.5e-12)
+    with pytest.raises(ValueError):
+        power.charge(time, ramp, 0.7e-6, 0.2e-6)
+    with pytest.raises(waves.WaveformError):
+        power.charge(time, ramp, 0.0, 2e-6)
+
+
+def synthetic(conversions=9, period=5e-6):
+    time = np.linspace(0, (conversions + 1) * period, 20001)
+    eoc = np.where(((time % period) > 0.1 * period) & ((time % period) < 0.2 * period) & (time > period), 1.8, 0.0)
+    # sources deliver current, so ngspice shows it negative
+    return {"time": time, "v(eoc)": eoc, "i(vvdd)": np.full_like(time, -2e-6),
+            "i(vvdd_logic)": np.full_like(time, -1e-6), "i(vvref)": np.full_like(time, -0.5e-6),
+            "i(vvcm)": np.full_like(time, 0.1e-6)}
+
+
+def test_measure_known_supplies():
+    volts = {"vdd": 1.8, "vref": 1.2, "vcm": 0.6}
+    supplies, vref_energy = power.measure(synthetic(), volts)
+    assert supplies["vdd"] == pytest.approx(3.6e-6, rel=1e-3)
+    assert supplies["logic"] == pytest.approx(1.8e-6, rel=1e-3)
+    assert supplies["vref"] == pytest.approx(0.6e-6, rel=1e-3)
+    assert supplies["vcm"] == pytest.approx(-0.06e-6, rel=1e-3)
+    assert vref_energy == pytest.approx(0.6e-6 * 5e-6, rel=1e-3)
+
+
+def test_measure_needs_nine_conversions():
+    with pytest.raises(waves.WaveformError):
+        power.measure(synthetic(conversions=5), {"vdd": 1.8, "vref": 1.2, "vcm": 0.6})
+
+
+def test_report_error_is_symmetric():
+    supplies = {"vdd": 3e-6, "vref": 1e-6}
+    high = power.report(supplies, 2.2e-12, 2.0e-12)
+    low = power.report(supplies, 1.8e-12, 2.0e-12)
+    assert high["vref_energy_error_pct"] == pytest.approx(10.0)
+    assert low["vref_energy_error_pct"] == pytest.approx(10.0)
+    assert high["total_uw"] == pytest.approx(4.0)
+
+
+def test_printed_figure():
+    log = "noise\nunit_capacitance_ff = 9.245\n"
+    assert power.printed_figure(log, "unit_capacitance_ff") == pytest.approx(9.245)
+    with pytest.raises(waves.WaveformError):
+        power.printed_figure("nothing here", "unit_capacitance_ff")
+
+
+def test_closed_form_adds_the_bottom_plates():
+    assert power.closed_form(1.0, 0.0, 1.0) == pytest.approx(energy.closed_form_ideal())
+    assert power.closed_form(1.0, 2.0, 1.0) - power.closed_form(1.0, 0.0, 1.0) == pytest.approx(1.0)
+
+
+def test_array_weights_of_the_project_array():
+    from pathlib import Path
+    text = (Path(__file__).parents[1] / "analog" / "tousar_cdac.spice").read_text()
+    array = netlist.array_weights(text)
+    assert array.group_units("P") == BINARY
+    assert array.group_units("N") == BINARY
+    assert array.units["VCM"] == 2
+    assert array.bottom_parasitic_per_conversion() > 0
+
+
+def test_array_without_its_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.array_weights(".subckt other a b\n.ends\n")

@@ -1,0 +1,132 @@
+"""Codes, resolved codes and endpoint-fit error of the nine DC conversions.
+
+Each code is resolved by the comparator's input just before its last
+decision, in units of the unit group's own step measured in the same frame,
+and clipped to the code's cell, so a wrong last decision still shows.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from tousar import waves
+
+NINE_CODES = (88, 194, 300, 406, 512, 618, 724, 830, 936)
+GOOD_TOLERANCE = 51
+SETTLE_MARGIN = 5e-9
+
+
+def nominal_vid(code, vref=1.2):
+    return (code - 511.5) * vref / 512
+
+
+def resolve(code, residue, step):
+    """Code with a fraction, from the residue before the last decision.
+
+    The last decision splits codes 2m and 2m + 1 at a residue of zero, so the
+    code's position is 2m + 0.5 + residue / step, clipped to [code - 0.5, code + 0.5].
+    """
+    if step <= 0:
+        raise ValueError(f"unit step must be positive, got {step}")
+    base = code - (code & 1)
+    value = base + 0.5 + residue / step
+    return float(np.clip(value, code - 0.5, code + 0.5))
+
+
+def endpoint_error(values, inputs):
+    """Largest distance of the inner points from the line through the outer two."""
+    values = np.asarray(values, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if values.size < 3 or values.size != inputs.size:
+        raise ValueError("need at least three points and one input for each")
+    slope = (values[-1] - values[0]) / (inputs[-1] - inputs[0])
+    line = values[0] + slope * (inputs - inputs[0])
+    return float(np.max(np.abs(values[1:-1] - line[1:-1])))
+
+
+def good_codes(codes, targets, tolerance=GOOD_TOLERANCE):
+    """Conversions within tolerance of their target that also rise with their neighbours."""
+    count = 0
+    for index, (code, target) in enumerate(zip(codes, targets)):
+        rises_from = index == 0 or code > codes[index - 1]
+        rises_to = index == len(codes) - 1 or code < codes[index + 1]
+        if abs(code - target) <= tolerance and rises_from and rises_to:
+            count += 1
+    return count
+
+
+def frames(data, nominal_step):
+    """Code, residue and unit step of each completed frame in a wrdata record."""
+    time = waves.trace(data, "time")
+    clock = waves.trace(data, "v(clk)")
+    high = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.5:
+        raise waves.WaveformError("the clock does not toggle")
+    rises = waves.crossings(time, clock, high, rising=True)
+    falls = waves.crossings(time, clock, high, rising=False)
+    period = np.median(np.diff(rises))
+
+    eoc = waves.crossings(time, waves.trace(data, "v(eoc)"), high, rising=True)
+    difference = waves.trace(data, "v(xdut.xcore.topp)") - waves.trace(data, "v(xdut.xcore.topn)")
+    bits = [waves.trace(data, f"v(dout{bit})") for bit in range(10)]
+
+    result = []
+    for end in eoc:
+        frame_end = waves.last_before(rises, end + 0.25 * period)
+        if end - frame_end > 0.25 * period:
+            raise waves.WaveformError(f"EOC at {end} is not near a clock edge")
+        last_eval = waves.last_before(falls, frame_end)
+        previous_eval = waves.last_before(falls, last_eval - 0.5 * period)
+
+        read = frame_end + 0.5 * period
+        code = sum(int(waves.at(time, bits[bit], read) > high) << bit for bit in range(10))
+
+        residue = waves.at(time, difference, last_eval - SETTLE_MARGIN)
+        before = waves.at(time, difference, previous_eval - SETTLE_MARGIN)
+        step = residue - before
+        expected_sign = -1 if (code >> 1) & 1 else 1
+        if np.sign(step) != expected_sign:
+            raise waves.WaveformError(
+                f"frame ending {frame_end:.4g} s: unit group moved {step:.4g} V against decision D1")
+        if not 0.5 * nominal_step < abs(step) < 1.5 * nominal_step:
+            raise waves.WaveformError(
+                f"frame ending {frame_end:.4g} s: unit step {step:.4g} V is far from {nominal_step:.4g} V")
+        result.append((code, residue, abs(step)))
+    return result
+
+
+def report(measured, targets=NINE_CODES, vref=1.2):
+    if len(measured) != len(targets):
+        raise waves.WaveformError(f"{len(measured)} conversions, expected {len(targets)}")
+    codes = [code for code, _, _ in measured]
+    resolved = [resolve(code, residue, step) for code, residue, step in measured]
+    inputs = [nominal_vid(code, vref) for code in targets]
+
+    figures = {
+        "good_codes": good_codes(codes, targets),
+        "endpoint_error_lsb": endpoint_error(resolved, inputs),
+        "endpoint_error_integer_lsb": endpoint_error(codes, inputs),
+        "unit_step_mv": 1e3 * float(np.mean([step for _, _, step in measured])),
+    }
+    for index, (code, value) in enumerate(zip(codes, resolved)):
+        figures[f"code_{index}"] = code
+        figures[f"resolved_{index}"] = round(value, 4)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    data = waves.load_wrdata(os.path.join(folder, "convert.txt"))
+    measured = frames(data, nominal_step=vref / 512)
+    for name, value in report(measured, vref=vref).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (waves.WaveformError, ValueError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,105 @@
+"""Small readers of the project's SPICE netlists."""
+
+import re
+from collections import Counter
+from dataclasses import dataclass
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, as (line number, text)."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line.strip()))
+    return lines
+
+
+def bare_gnd_nodes(text):
+    """Line numbers of element and subcircuit lines that name a node gnd."""
+    found = []
+    in_control = False
+    for number, line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            in_control = True
+        elif word == ".endc":
+            in_control = False
+        if in_control or (word.startswith(".") and word != ".subckt"):
+            continue
+        fields = [field for field in line.split() if "=" not in field]
+        if any(field.lower() == "gnd" for field in fields[1:]):
+            found.append(number)
+    return found
+
+
+def subcircuit(text, name):
+    """Ports and body lines of one subcircuit."""
+    body, ports, inside = [], None, False
+    for _, line in logical_lines(text):
+        fields = line.split()
+        word = fields[0].lower()
+        if word == ".subckt" and fields[1].lower() == name.lower():
+            ports = [field for field in fields[2:] if "=" not in field]
+            inside = True
+        elif inside and word == ".ends":
+            return ports, body
+        elif inside:
+            body.append(fields)
+    raise NetlistError(f"no complete subcircuit {name}")
+
+
+@dataclass
+class Array:
+    units: Counter
+    loads: Counter
+    size: tuple
+
+    def group_units(self, side):
+        return [self.units.get(f"B{side}{group}", 0) for group in range(9)]
+
+    def bottom_parasitic_per_conversion(self):
+        """Each group's plate goes up on one side a conversion, so this is the mean of the two sides."""
+        return sum(0.5 * (self.loads.get(f"BP{group}", 0.0) + self.loads.get(f"BN{group}", 0.0))
+                   for group in range(9))
+
+
+def array_weights(text, name="tousar_cdac"):
+    """Units on each bottom-plate node, and explicit capacitors to VSS by node, of the array."""
+    _, body = subcircuit(text, name)
+    units, loads, sizes = Counter(), Counter(), set()
+    for fields in body:
+        kind = fields[0][0].lower()
+        if kind == "x" and "sky130_fd_pr__cap_mim_m3_1" in (field.lower() for field in fields):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            units[nodes[1].upper()] += 1
+            params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            sizes.add((params.get("w"), params.get("l")))
+        elif kind == "c":
+            first, second = fields[1].upper(), fields[2].upper()
+            if second != "VSS" and first != "VSS":
+                raise NetlistError(f"array capacitor {fields[0]} is not to VSS")
+            loads[first if second == "VSS" else second] += parse_value(fields[3])
+    if len(sizes) != 1:
+        raise NetlistError(f"array units of {len(sizes)} sizes")
+    return Array(units, loads, sizes.pop())
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"not a value: {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)

@@ -1,0 +1,106 @@
+"""Supply power and VREF energy per conversion from the power bench's record."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from tousar import energy, netlist, waves
+
+# supply, its source's current vector, and the voltage it is held at
+SUPPLIES = (("vdd", "i(vvdd)", "vdd"), ("logic", "i(vvdd_logic)", "vdd"),
+            ("vref", "i(vvref)", "vref"), ("vcm", "i(vvcm)", "vcm"))
+CONVERSIONS = 8
+BIN_CODES = tuple(64 + 128 * index for index in range(CONVERSIONS))
+
+
+def charge(time, current, start, stop):
+    """Charge into the source's positive terminal between start and stop."""
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} is empty or reversed")
+    if start < time[0] or stop > time[-1]:
+        raise waves.WaveformError("window outside the simulated span")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def window(data, conversions=CONVERSIONS):
+    """From the end of the settling conversion to the end of the last one."""
+    time = waves.trace(data, "time")
+    eoc = waves.trace(data, "v(eoc)")
+    if eoc.max() - eoc.min() < 0.5:
+        raise waves.WaveformError("EOC never pulses")
+    ends = waves.crossings(time, eoc, 0.5 * (eoc.max() + eoc.min()), rising=True)
+    if ends.size < conversions + 1:
+        raise waves.WaveformError(f"{ends.size} conversions ended, need {conversions + 1}")
+    return ends[0], ends[conversions]
+
+
+def measure(data, volts, conversions=CONVERSIONS):
+    """Mean power of each supply in W, and VREF energy per conversion in J."""
+    time = waves.trace(data, "time")
+    start, stop = window(data, conversions)
+    power = {}
+    for name, vector, level in SUPPLIES:
+        delivered = -charge(time, waves.trace(data, vector), start, stop)
+        power[name] = volts[level] * delivered / (stop - start)
+    vref_energy = power["vref"] * (stop - start) / conversions
+    return power, vref_energy
+
+
+def closed_form(unit, bottom_parasitic, vref):
+    """170.2 Cu VREF^2 a conversion, plus 0.5 VREF^2 Cb for the plate of each group that goes up."""
+    return energy.closed_form_ideal() * unit * vref ** 2 + 0.5 * vref ** 2 * bottom_parasitic
+
+
+def report(power, vref_energy, reference_energy):
+    total = sum(power.values())
+    figures = {"total_uw": 1e6 * total}
+    for name, value in power.items():
+        figures[f"{name}_uw"] = 1e6 * value
+        figures[f"{name}_share_pct"] = 100 * value / total
+    figures["vref_energy_pj"] = 1e12 * vref_energy
+    figures["vref_energy_closed_form_pj"] = 1e12 * reference_energy
+    figures["vref_energy_error_pct"] = 100 * abs(vref_energy - reference_energy) / reference_energy
+    return figures
+
+
+def printed_figure(log_text, name):
+    matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, flags=re.MULTILINE)
+    if not matches:
+        raise waves.WaveformError(f"the run printed no {name}")
+    return float(matches[-1])
+
+
+def read(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise waves.WaveformError(f"cannot read {path}: {error}") from error
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    volts = {"vdd": float(os.environ["SIGNOFF_VDD"]),
+             "vref": float(os.environ.get("SIGNOFF_VREF", "1.2")),
+             "vcm": float(os.environ.get("SIGNOFF_VCM", "0.6"))}
+    power, vref_energy = measure(waves.load_wrdata(os.path.join(folder, "power.txt")), volts)
+
+    unit = 1e-15 * printed_figure(read(os.path.join(folder, "run.log")), "unit_capacitance_ff")
+    array = netlist.array_weights(read(os.path.join(folder, "cells.spice")))
+    reference = closed_form(unit, array.bottom_parasitic_per_conversion(), volts["vref"])
+
+    for name, value in report(power, vref_energy, reference).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (waves.WaveformError, netlist.NetlistError, ValueError, KeyError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+# Comparator
+
+tousar_comparator is a PMOS-input StrongARM followed by a NOR SR latch. It evaluates while CLKC is low and resets while CLKC is high. The latch holds each decision through the reset half, so the logic reads OUTP at the next rising edge of CLK. OUTP is high when INP > INN. There is no bias circuit.
+
+| port | direction | function |
+|---|---|---|
+| INP, INN | in | DAC top plates, at VCM (0.6 V) throughout a conversion |
+| CLKC | in | CLK or SAMPLE, from a kit OR gate; low evaluates, high resets |
+| OUTP, OUTN | out | latched decision, each loaded by one flip-flop D pin |
+| VDD, VSS | supply | |
+
+## Operation
+
+While CLKC is high, four minimum NMOS switches hold the integrating nodes DP and DN and the latch nodes OA and OB at VSS, and the tail switch is off. The tail then floats down until the input pair stops conducting. When CLKC falls, the tail switch turns on, the pair charges DP and DN, and the side whose gate is lower charges faster. Once DP and DN pass the threshold of the cross-coupled PMOS (about 1 V), OA and OB rise, the cross-coupled LVT NMOS join in, and the two cross-coupled pairs regenerate. OB wins when INP > INN and sets the NOR latch, which drives OUTP high.
+
+The main sizes are listed below. The netlist gives the reason for every device.
+
+| device | size | why |
+|---|---|---|
+| tail switch | pfet_01v8 1 / 0.5 um | limits the pair current at tt and ff_hot, drops a few mV at ss_cold |
+| input pair | pfet_01v8 18 / 0.62 um, nf = 2, n-well on the tail | 11.2 um² for a 2.5 mV pair sigma, W/L of 29 for speed at ss_cold |
+| cross-coupled PMOS | pfet_01v8 2.8 / 0.7 um | 2 um², its mismatch divided by the integration gain (13 at tt) |
+| cross-coupled NMOS | nfet_01v8_lvt 2 / 0.5 um | starts regeneration earlier at ss_cold |
+| reset switches | nfet_01v8 0.42 / 0.15 um | 200 ns to discharge a few fF |
+| NOR latch | PMOS 0.84 / 0.15 um, NMOS 0.42 / 0.15 um | small load on OA and OB |
+
+OA and OB drive the PMOS next to VDD in each NOR gate. Both terminals of that device sit at VDD in either state of the latch, so the load on OA and OB does not depend on the previous decision. The first netlist had them on the inner PMOS and took a 1 mV input the wrong way at tt. Put back into the final netlist for a trial, that order made the offset search of the 30 seeds end on binary fractions of its window (7.999 mV, 3.999 mV), the mark of a decision that follows the previous one.
+
+The input pair is larger than the 7 um² of the plan. The kit's 5.86 mV·um is the sigma of one device's threshold (sky130_fd_pr__pfet_01v8's delvto term), so a pair of 7 um² devices has 3.1 mV of sigma before the latch adds its share. At 11.2 um² the pair gives 2.5 mV, and with the latch devices about 2.6 mV from the kit's coefficients.
+
+## Results
+
+Every figure below is from the schematic, with the kit's sky130 models, junction areas on every device and the wire loads in the netlist as estimates. The benches drive CLKC through 50 Ω with 1 ns edges, each input through 100 Ω onto a 4.7 pF top plate, and load each output with 5 fF (2 fF of D pin from the tt Liberty and 3 fF of wire). Runs were made with `signoff sim -j 2` on the configuration named.
+
+| figure | tt | ss_cold | ff_hot | target | run |
+|---|---|---|---|---|---|
+| input-referred noise, estimate from .noise (mV rms) | 0.373 | 0.187 | 0.504 | ≤ 0.8 (plan 0.5) | signoff/tousar.toml comparator_noise |
+| integration time T (ns) | 0.87 | 29.5 | 0.34 | | signoff/tousar.toml comparator_noise |
+| offset, worst of 30 seeds (mV) | 6.51 | | | ≤ 10 | signoff/tousar.toml comparator_offset |
+| offset, sample sigma of the 30 seeds (mV) | 3.04 | | | ≤ 3 | same run |
+| offset with no mismatch (mV) | 0.009 | | | | comparator_offset --samples 0 |
+| decision time for ±0.23 mV (ns) | 6.3 | 91.6 | 3.8 | ≤ 150 at ss_cold | benches/characterise.toml comparator_decision |
+| energy a decision from VDD (pJ) | 0.264 | 0.143 | 0.485 | ≤ 0.5 | benches/characterise.toml comparator_decision |
+| input capacitance while integrating (fF a side) | 51.7 | 39.7 | 53.8 | about 60 (1.3% of 4.7 pF) | signoff/tousar.toml comparator_noise |
+| input capacitance in reset (fF a side) | 37.0 | 53.5 | 30.2 | | signoff/tousar.toml comparator_noise |
+
+The offset sigma of the 30 seeds, 3.04 mV, is a sample of 30 and carries about 13% of statistical spread. The estimate from the kit's coefficients is 2.6 mV. The worst seed (sample 18) is 6.5 mV against the 10 mV limit.
+
+The energy at ff_hot is within 3% of its 0.5 pJ target. A large part of it charges the tail node, which carries the gate and n-well capacitance of the input pair and swings by 0.9 V at ff_hot against 0.5 V at tt. The figure did not move when the time step was cut from 50 ps to 5 ps.
+
+We also ran the noise and decision benches once at the corner crossings.
+
+| case | noise (mV rms) | decision (ns) | energy (pJ) |
+|---|---|---|---|
+| ff, 105 C, 1.62 V | 0.456 | 7.0 | 0.245 |
+| ss, 105 C, 1.62 V | 0.427 | 9.2 | 0.215 |
+| ff, −40 C, 1.98 V | 0.333 | 4.2 | 0.330 |
+
+## Noise estimate
+
+ngspice devices make no noise in a transient, so the comparator's noise is an estimate from .noise. The comparator_noise bench first runs a transient from reset and finds the integration phase of the second evaluation. Takeover is where the latch outputs have risen 25 mV, and the integrating nodes' common mode there is the takeover voltage. At tt the current-limited tail delays the start of integration by about a nanosecond, so the time from CLKC falling (2.45 ns at tt) overstates the integration. We take T as the shorter of that time and the takeover voltage divided by the slope of DP and DN at half of it (0.87 ns at tt).
+
+A second copy of the comparator is then held with its clock low and a long kit NMOS sinking the pair current on each integrating node. A bisection of the sinks' gate voltage (30 steps) puts DP and DN at the mid-integration voltage to within 0.1 mV, and the bench fails if it cannot. The tail then settles 3 to 15 mV below its mid-integration value, which puts the pair's gm slightly low and the estimate on the high side. The input-referred noise of the comparator's own devices is integrated from 10 Hz to 1/(2T). The bench's sinks and resistors stand in for noiseless integrating capacitance and for the array, so their share is taken out using ngspice's per-device totals. Two different sinks (1 / 4 um and 2 / 2 um), whose share of the total was 35% and 57% at tt, gave the same figure to within 1%. Flicker noise adds little: a lower limit of 1 MHz in place of 10 Hz gives 0.373, 0.181 and 0.503 mV.
+
+## Offset
+
+comparator_offset makes one decision a clock, as in a conversion, and moves the differential input by successive approximation during the reset half. Sixteen decisions halve a window of ±64 mV to 2 µV. OUTP is read 5 ns after the rising edge, while the latch holds it. signoff runs 30 seeds with the kit's mismatch at tt, and each takes about 5 s of CPU.
+
+## Planted fault
+
+tests/faults/comparator_pair_well.patch ties the n-well of one input device to VDD instead of the tail, a slip that the two-device well layout invites. The body effect shifts that device's threshold, and the comparator_offset row fails. On scratch copies of the project under build/comparator/faultcopy, the patched copy gave offsets of 33.8 to 46.0 mV over the 30 seeds (all 30 over the limit), and the clean copy 6.51 mV at worst. The comparator_noise row does not see this fault, because the bench holds both sides at the same drain voltage and the noise density barely changes.
+
+## CPU time
+
+| bench | CPU a corner or sample |
+|---|---|
+| comparator_noise | 9 to 10 s |
+| comparator_offset | about 5 s a seed, 2.4 min for 30 |
+| comparator_decision | 3.5 to 4.5 s |
+
+## Not done
+
+The clock is fed from a source through 50 Ω with 1 ns edges rather than from the kit OR gate, and the outputs are loaded by an estimated capacitance rather than a flip-flop's transistors. Offset was run at tt only, as the row asks, and kickback onto the array was not measured on its own.

@@ -1,0 +1,119 @@
+# Sampling gate, capacitor array and bottom-plate drivers
+
+The input is sampled on the top plates of two binary arrays by one LVT transmission gate a side. While the gate is closed every bottom plate sits at VCM through its driver. After the gate opens, each driver moves its group's plate to VREF, VSS or back to VCM as the logic decides.
+
+## Array
+
+tousar_cdac holds 512 sky130_fd_pr__cap_mim_m3_1 units of 2 x 2 um a side, about 9.2 fF each at tt (7.5 fF at ff_hot, 11.2 fF at ss_cold). Group i has 2^i units (i = 0 to 8), and one dummy unit a side keeps its bottom plate at VCM. Every unit is a separate instance, so each carries its own mismatch draw. The netlist is written by analog/gen_cdac.py and checked against a fresh copy by `make cdac-check`.
+
+| port | function |
+|---|---|
+| TOPP, TOPN | top plates, the MIM's top terminal |
+| BP8 .. BP0 | P-side bottom plates by group |
+| BN8 .. BN0 | N-side bottom plates by group |
+| VCM | dummy units' bottom plates |
+| VSS | substrate side of the estimated parasitics |
+
+The parasitics are estimates and are written as explicit capacitors, one a node, so that the model can read them from the netlist.
+
+| capacitor | estimate | basis |
+|---|---|---|
+| CBP<i>, CBN<i> | 0.54 fF a unit plus 2 fF a group | 0.44 fF for the metal-3 plate of a unit (design finding R7), 0.1 fF a unit and 2 fF a group of routing |
+| CTP, CTN | 47.3 fF | top-plate metal 4 over its own units, 1% of the array |
+
+## Sampling gate
+
+tousar_sample has one gate a side. Each gate is an nfet_01v8_lvt of 14 / 0.25 um and a pfet_01v8_lvt of 44 / 0.35 um with its n-well at VDD. SAMPLE drives one small inverter, whose output reaches S (NMOS gates) through one more stage and SB (PMOS gates) through two. Both sides share S and SB, so the two gates open together.
+
+| port | function |
+|---|---|
+| VINP, VINN | inputs, through the source's 100 ohm |
+| TOPP, TOPN | array top plates |
+| SAMPLE | high to track, from a kit flip-flop |
+| VDD, VSS | supply |
+
+The NMOS is 0.25 um long because at ff_hot an open 0.15 um LVT device leaks ten times more with its source at 0.03 V, which would make hold droop several LSB. In these LVT devices the longer channel does not cost resistance at ss_cold.
+
+The PMOS sets a trade between the time-constant spread and the charge that the gate leaves on the plates when it opens. With 88 um the spread at ss_cold was 1.87 ns, inside the 2 ns budget, but the PMOS channel charge gave the sampled value an S-shaped error of 0.97 LSB against a straight line over the nine DC inputs of the convert bench at ss_cold (0.48 LSB at tt, 0.62 LSB at ff_hot). These scratch figures are the odd part of the error, because the first frame of that deck carried a start-up offset. That error adds directly to the converter's endpoint-fit error. At 44 um it is 0.38 LSB at ss_cold (0.23 LSB at tt, 0.35 LSB at ff_hot), and the spread grows to 2.96 ns. We estimate from the time-constant table that the spread costs 0.20 mV rms of tracking distortion for a −0.5 dBFS sine at 99.6 kHz, against 0.15 mV at 88 um. So the smaller PMOS is kept, and the 2 ns spread budget is not met.
+
+Three changes of the gate drive were tried at 88 um before the width was cut, in scratch decks at three corners. Slower gate edges (inverters of 0.5 um length) took the error at ss_cold from 0.97 to 0.3 LSB but raised it at ff_hot to 1.6 LSB. Opening the PMOS first with a slow edge, then the NMOS, gave 0.29 LSB at ss_cold, 0.66 LSB at ff_hot and 1.06 LSB at tt. A fast PMOS edge with a slow NMOS edge gave 0.80 LSB at ss_cold and 1.2 LSB at tt. None was better than the plain drive at every corner.
+
+## Bottom-plate driver
+
+tousar_driver selects VREF through a pfet_01v8_lvt of 2 / 0.35 um, VSS through an nfet_01v8 of 1 / 0.15 um, and VCM through an LVT gate of 8 / 0.15 um NMOS and 1 / 0.35 um PMOS. The VCM gate is open only while both selects are low. The pull-up and pull-down may close only once the VCM gate has opened, and the VCM gate closes only after both have opened, so the plate never sees two sources.
+
+| port | function |
+|---|---|
+| PULL_UP | high selects VREF |
+| PULL_DOWN | high selects VSS |
+| BOT | group's bottom plate |
+| VREF, VCM | references, through their source impedances |
+| VDD, VSS | supply |
+
+One size serves every group, and each plate needs exactly one driver instance: 18 in all, as the top level has them. The P-side driver of group i takes PULL_UP = UP[i] and PULL_DOWN = DN[i], the N-side driver the two crossed. The VCM NMOS is the largest device because it is in series with the array while the input is sampled. On group 8 (2.9 pF at ss_cold) its 220 ohm adds about 0.6 ns, and this is part of the measured sampling time constant below. The pull-up has about 3.8 kohm at ss_cold, which settles group 8 with a time constant near 6 ns.
+
+## Results
+
+Every figure is from the schematic netlists, with the comparator (held in reset) as the array's load, through the bench's source impedances. Each bench was run with `signoff sim benches/characterise.toml BENCH --corner CORNER`. The row "ff_hot 1.62 V" adds `--at vdd=1.62`, the fast and hot corner at low supply.
+
+Sampling gate, from switch_resistance. The figures are the worse of the two sides at each input level. The time constant includes the 100 ohm source and the drivers' VCM gates.
+
+| input (V) | tt (ohm / ns) | ss_cold (ohm / ns) | ff_hot (ohm / ns) | ff_hot 1.62 V (ohm / ns) |
+|---|---|---|---|---|
+| 0 | 75 / 1.22 | 67 / 1.64 | 86 / 0.97 | 99 / 1.16 |
+| 0.03 | 77 / 1.24 | 68 / 1.66 | 87 / 0.97 | 101 / 1.17 |
+| 0.3 | 93 / 1.28 | 91 / 2.09 | 99 / 0.99 | 128 / 1.29 |
+| 0.6 | 128 / 1.38 | 181 / 2.16 | 107 / 1.02 | 158 / 1.36 |
+| 0.7 | 139 / 1.42 | 296 / 2.81 | 109 / 1.03 | 170 / 1.40 |
+| 0.8 | 150 / 1.46 | 532 / 4.54 | 111 / 1.03 | 186 / 1.45 |
+| 0.9 | 165 / 1.52 | 538 / 4.59 | 114 / 1.04 | 200 / 1.49 |
+| 1.17 | 170 / 1.53 | 189 / 2.14 | 128 / 1.08 | 164 / 1.34 |
+| 1.2 | 162 / 1.50 | 176 / 2.06 | 130 / 1.09 | 157 / 1.32 |
+
+| figure | tt | ss_cold | ff_hot | ff_hot 1.62 V | budget |
+|---|---|---|---|---|---|
+| worst time constant, 0.03 to 1.17 V (ns) | 1.59 | 4.59 | 1.08 | 1.49 | 5 |
+| time-constant spread, 0.03 to 1.17 V (ns) | 0.37 | 2.96 | 0.11 | 0.34 | 2 (missed at ss_cold) |
+| worst resistance, 0 to 1.2 V (ohm) | 181 | 538 | 130 | 200 | |
+| gate's top-plate capacitance a side (fF) | 17.4 | 18.7 | 16.1 | 17.1 | 33 |
+
+Hold and sampled error, from hold_droop. Droop is the change of the differential top-plate voltage over the hold with the plates already near VCM, scaled to 4.6 us, so it overstates the droop of a real conversion. The sampling error is the departure of the sampled differential value from the line through the two ends (±1.14 V), the worst of seven inner points.
+
+| figure | tt | ss_cold | ff_hot | ff_hot 1.62 V | budget |
+|---|---|---|---|---|---|
+| droop, 4.6 us (LSB) | 0.001 | 0.004 | 0.163 | 0.196 | 0.25 at ff_hot |
+| sampled error at +1.14 V (LSB) | 4.35 | 2.72 | 6.95 | 7.15 | |
+| common-mode shift at +1.14 V (mV) | 0.64 | −0.22 | 1.38 | 3.33 | |
+| sampling error off the line (LSB) | 0.23 | 0.56 | 0.30 | 0.47 | |
+
+The sampled error at the ends is mostly a gain error, which the converter's own full scale absorbs. Only its departure from a line adds to the endpoint-fit error.
+
+Array and drivers, from dac_settling. The error is the distance of the differential top-plate voltage from its final value 208 ns after the clock edge, with the select edge 1 ns after the clock edge as a flip-flop's would be. Errors below about 0.002 LSB are at the simulator's tolerance and change from run to run.
+
+| figure | tt | ss_cold | budget |
+|---|---|---|---|
+| 1 LSB (mV) | 2.285 | 2.290 | |
+| group 8 error 20 ns after the edge (LSB) | 7.6 | 20.2 | |
+| group 8 error at 208 ns (LSB) | 0.0002 | 0.0014 | 0.1 |
+| group 0 error at 208 ns (LSB) | 0.00004 | 0.0007 | 0.1 |
+| driver's own bottom-plate capacitance (fF) | 17.5 | 11.5 | |
+
+The driver's capacitance is the charge that a lone driver draws from VREF as its plate moves from VCM to VREF, over the 0.6 V swing. It includes the charge that its gate edges couple to the plate. For the VREF energy closed form, group i's bottom-plate capacitance at tt is the array's estimate plus one driver's 17.5 fF.
+
+| group | units | array estimate (fF) | with driver, tt (fF) |
+|---|---|---|---|
+| 8 | 256 | 140.24 | 157.7 |
+| 7 | 128 | 71.12 | 88.6 |
+| 6 | 64 | 36.56 | 54.1 |
+| 5 | 32 | 19.28 | 36.8 |
+| 4 | 16 | 10.64 | 28.1 |
+| 3 | 8 | 6.32 | 23.8 |
+| 2 | 4 | 4.16 | 21.7 |
+| 1 | 2 | 3.08 | 20.6 |
+| 0 | 1 | 2.54 | 20.0 |
+
+Over the nine groups this is 451 fF, which adds 0.33 pJ, or 14%, to the 2.27 pJ of a conversion at tt.
+
+## Not run
+
+dac_settling was run at tt and ss_cold only, and hold_droop at all three corners and at ff_hot with 1.62 V. The gate's noise (kT/C) was not simulated here. The sampling error was measured on DC inputs. Tracking of a near-Nyquist sine was only estimated from the time-constant table.
