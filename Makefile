@@ -10,7 +10,7 @@ RESULTS := build/characterise
 export TMPDIR ?= /tmp
 
 .PHONY: all main check build test signoff pending clean
-.PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision
+.PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision testmode
 
 all: main
 
@@ -44,16 +44,20 @@ check: build test signoff pending
 # characterisation outside CI, results recorded in doc/
 characterise: switch-resistance dac-settling hold-droop comparator-decision
 
-switch-resistance dac-settling hold-droop comparator-decision: build
+switch-resistance dac-settling hold-droop comparator-decision testmode: build
 	mkdir -p $(RESULTS)
 	@set -e; for corner in $(CORNERS_$@); do \
 		$(SIGNOFF) sim $(CHARACTERISE) $(subst -,_,$@) --corner $$corner | tee $(RESULTS)/$@.$$corner.txt; \
 	done
 
 CORNERS_switch-resistance := tt ss_cold ff_hot
-CORNERS_dac-settling := ss_cold
-CORNERS_hold-droop := ff_hot
-CORNERS_comparator-decision := ss_cold
+CORNERS_dac-settling := tt ss_cold
+CORNERS_hold-droop := tt ss_cold ff_hot
+CORNERS_comparator-decision := tt ss_cold ff_hot
+
+# about 2.5 h of CPU a corner, so it runs outside CI
+TESTMODE_CORNERS ?= tt
+CORNERS_testmode = $(TESTMODE_CORNERS)
 
 clean:
 	rm -rf build

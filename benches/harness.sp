@@ -5,9 +5,10 @@
 .param tframe = {12 * tclk}
 .param lsb = {vref / 512}
 
-* Gear integration: trapezoidal ringing on the floating top plates moved a
-* residue by 18 mV during one regeneration.
-.option method=gear
+* Gear integration, because trapezoidal ringing on the floating top plates
+* moved a residue by 18 mV during one regeneration. trtol=1, because at the
+* default the logic's flip-flops missed a clock edge with a 20 ns TMAX.
+.option method=gear trtol=1
 
 * supplies and references through their source impedances
 Vvdd vdd 0 {vdd}

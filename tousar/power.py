@@ -90,9 +90,12 @@ def main():
              "vcm": float(os.environ.get("SIGNOFF_VCM", "0.6"))}
     power, vref_energy = measure(waves.load_wrdata(os.path.join(folder, "power.txt")), volts)
 
-    unit = 1e-15 * printed_figure(read(os.path.join(folder, "run.log")), "unit_capacitance_ff")
+    log = read(os.path.join(folder, "run.log"))
+    unit = 1e-15 * printed_figure(log, "unit_capacitance_ff")
+    driver = 1e-15 * printed_figure(log, "driver_capacitance_ff")
     array = netlist.array_weights(read(os.path.join(folder, "cells.spice")))
-    reference = closed_form(unit, array.bottom_parasitic_per_conversion(), volts["vref"])
+    groups = len(array.group_units("P"))
+    reference = closed_form(unit, array.bottom_parasitic_per_conversion() + groups * driver, volts["vref"])
 
     for name, value in report(power, vref_energy, reference).items():
         print(f"{name} = {value:.6g}")

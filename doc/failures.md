@@ -19,3 +19,30 @@ The NMOS sink that holds the integrating nodes was too weak at ff_hot, missed th
 
 ## Bench devices counted as comparator noise
 The sinks and resistors of the noise bench carried 23 to 80% of the total output noise. Their per-device totals are now subtracted, and two different sinks give the same comparator figure within 1%.
+
+## Sampling gate leaked too much at ff_hot
+An LVT NMOS of 0.15 um length would have drooped about 1.6 LSB over a conversion at ff_hot (an estimate from its leakage). The NMOS is 0.25 um long, which leaks ten times less and costs no resistance at ss_cold.
+
+## Hold droop at ff_hot with 1.62 V
+An 18 um NMOS gave 0.268 LSB of droop at ff_hot with 1.62 V, against 0.25 LSB. At 14 um it gives 0.196 LSB.
+
+## Charge injection of the sampling gate
+With an 88 um PMOS the sampled value had an S-shaped error of 0.97 LSB at ss_cold over the nine DC inputs. Slower gate edges, opening the PMOS first, and a slow NMOS edge each helped one corner and hurt another. Halving the PMOS to 44 um gave 0.38 LSB at ss_cold and cut the gate's top-plate capacitance from 30 to 18.7 fF, at the cost of a 2.96 ns time-constant spread at ss_cold against the 2 ns budget.
+
+## Switch bench reported a false spread
+The switch-resistance bench started its running minimum of the time constant at 1 ns, below every real value, so the spread came out wrong. The minimum now starts high.
+
+## A deck parameter named ln
+A parameter named ln collides with ngspice's logarithm, and tran inside .control does not expand {param}. The benches use other names and compute control-block values with let.
+
+## Trapezoidal ringing on the floating top plates
+The first whole-converter run at tt gave nine good codes but an endpoint-fit error of 4 LSB. The residues before the last decision were up to 9.5 mV, and a probe run showed the differential top-plate voltage jumping by 18 mV during one comparator regeneration and staying there, which no charge path explains. It was trapezoidal integration ringing on the floating plates. With method=gear the same conversion makes every decision agree with the sign of its residue, and the converter benches use gear.
+
+## Hold race from DN into DOUT
+DOUT is clocked through a clock gate, about 0.4 ns after CLK, while DN clears at the same R0. The hold margin was only about 100 ps at tt and ff_hot. A dlygate4sd3_1 on each DN bit into DOUT now gives 564 ps at ff_hot to 971 ps at ss_cold.
+
+## Missed flip-flop edges in ngspice
+With gear integration, a 20 ns TMAX and the default trtol, one run of the logic netlist at tt missed a counter increment, and the frame came out 13 cycles long. Another, with the trapezoidal rule, skipped a counter state. ngspice took 0.25 to 0.5 ns steps inside the 1 ns clock edge, and flip-flop internal nodes reached −1.44 V. trtol=1 gave correct runs at every corner.
+
+## Command bench refused
+signoff refused the logic command bench because it never read $SIGNOFF_NETLIST. The bench now compares that SPICE netlist with the synthesised Verilog, and a stale netlist counts as a failure.
