@@ -4,7 +4,7 @@
 
 * Pull-up enable
 * G_UPB may fall only once VCM_OFF is high, that is after the VCM gate has
-* opened. Minimum devices, the load is 2 um of PMOS gate.
+* opened. Minimum devices, the load is 10 um of PMOS gate.
 XUAP G_UPB PULL_UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XUBP G_UPB VCM_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -61,10 +61,17 @@ XVIN VCM_OFF VCM_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output to VREF
-* About 3.8 kohm at ss_cold, a 6 ns time constant on group 8's 1.6 pF of
-* effective load with VREF's 50 ohm. One size serves every group.
-XPU BOT G_UPB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Sized to the pull-down's resistance, not for speed. The comparator kicks
+* about 15 mV of common mode onto both top plates as it starts to integrate,
+* and that charge leaves through whichever switches hold the bottom plates.
+* With a 2 um PMOS (3.8 kohm at ss_cold) against the 740 ohm NMOS, the side
+* whose big groups sat at VREF rose 8 mV more than the other for the first
+* nanoseconds, and decisions of up to 6 mV went the wrong way at ff_hot.
+* At 10 um the comparator's threshold moves by under 0.1 mV between all
+* groups at VCM and all switched, at each corner. Two fingers share the
+* drain on the plate. One size serves every group.
+XPU BOT G_UPB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Output to VSS, 740 ohm at ss_cold
 XPD BOT G_DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements
-and the plan, and a second reading of the plan found three more cases. This
-table keeps each finding with its failing case, its severity, the fix that is
+The design review of the plan found ten faults (R1 to R10), and a second
+reading of the plan and the specification found three more cases (T1 to T3).
+This table keeps each finding with its failing case, its severity, the fix that is
 now in the design and the test or run that covers it. Where the covering run is
 still to come, the part that will bring it is named and the item is on the
 pending list.
@@ -39,7 +39,8 @@ pending list.
      - A separate code register written only by shifts, a shift on every edge
        with TEST_EN and SCAN_EN high, and DEC registered at the end of the frame.
      - The logic bench (load, read back on SCAN_OUT, frames on both sides of
-       T(k)). The testmode bench on transistors is still to come.
+       T(k)), and the testmode bench on transistors (make testmode, outside
+       CI, results in the run record).
    * - R4
      - Rounding alone gave up to 0.875 LSB of endpoint-fit error, so the row
        could flip after an unrelated change.
@@ -61,7 +62,8 @@ pending list.
      - serious
      - Each T(k) is predicted from one frame's residue and then bisected over
        ±0.5 LSB inside one transient.
-     - Still to come with the testmode bench.
+     - The testmode bench (make testmode): about two hours of CPU a corner on
+       the transistor netlist, so it runs outside CI and its row is pending.
    * - R7
      - The VREF closed form left out the bottom-plate parasitic, which adds about
        7% of the energy.
@@ -97,7 +99,8 @@ pending list.
      - serious
      - In a test frame the groups above the code's lowest set bit j follow the
        code whatever the comparator says, and DEC takes only the bit-j decision.
-     - The logic bench's memory-error case. The testmode bench is still to come.
+     - The logic bench's memory-error case, and the testmode bench on
+       transistors (make testmode, outside CI).
    * - T2
      - A .noise run of a StrongARM has no defined operating point or bandwidth,
        so its figure depends on the deck's stop frequency.
