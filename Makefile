@@ -10,7 +10,7 @@ RESULTS := build/characterise
 export TMPDIR ?= /tmp
 
 .PHONY: all main check build test signoff pending clean
-.PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision testmode
+.PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision kickback testmode
 
 all: main
 
@@ -42,9 +42,9 @@ pending:
 check: build test signoff pending
 
 # characterisation outside CI, results recorded in doc/
-characterise: switch-resistance dac-settling hold-droop comparator-decision
+characterise: switch-resistance dac-settling hold-droop comparator-decision kickback
 
-switch-resistance dac-settling hold-droop comparator-decision testmode: build
+switch-resistance dac-settling hold-droop comparator-decision kickback testmode: build
 	mkdir -p $(RESULTS)
 	@set -e; for corner in $(CORNERS_$@); do \
 		$(SIGNOFF) sim $(CHARACTERISE) $(subst -,_,$@) --corner $$corner | tee $(RESULTS)/$@.$$corner.txt; \
@@ -54,6 +54,7 @@ CORNERS_switch-resistance := tt ss_cold ff_hot
 CORNERS_dac-settling := tt ss_cold
 CORNERS_hold-droop := tt ss_cold ff_hot
 CORNERS_comparator-decision := tt ss_cold ff_hot
+CORNERS_kickback := tt ss_cold ff_hot
 
 # about 2.5 h of CPU a corner, so it runs outside CI
 TESTMODE_CORNERS ?= tt

@@ -34,6 +34,18 @@ XM5 OA OB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 XM6 OB OA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Tail reset
+* Holds the tail, and so the pair's n-well, at VSS through every reset and
+* through sampling. Left floating, the tail settled wherever the last input
+* left it (0.25 V after a long hold, 0.66 V one evaluation later at ff_hot
+* with 1 V across the inputs), and the pair's gate charge moved with it: the
+* first evaluation shifted a 1 V sampled input by 5.6 mV and a 0.5 V one by
+* 1.5 mV, which bent the transfer by 2 LSB. With the tail at VSS both gates
+* sit in accumulation over a fixed body in every reset, and the shift is
+* below 0.03 mV. Minimum size: it only has to discharge about 0.2 pF.
+XMRT TAIL CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Reset switches
 * minimum size, with 200 ns to discharge a few fF
 XMRP DP CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -46,3 +46,6 @@ With gear integration, a 20 ns TMAX and the default trtol, one run of the logic 
 
 ## Command bench refused
 signoff refused the logic command bench because it never read $SIGNOFF_NETLIST. The bench now compares that SPICE netlist with the synthesised Verilog, and a stale netlist counts as a failure.
+
+## Comparator kick turned differential by unequal bottom-plate switches
+The first whole-converter runs with gear integration converted the nine inputs at every corner but missed the endpoint-fit error: 1.75 LSB at tt, 2.24 LSB at ss_cold and 1.88 LSB at ff_hot (convert bench, schematic, driver pull-up of 2 um). The residues before the last decision grew with the input, to 8.8 mV at the top code at ff_hot, and single decisions of up to 6.5 mV had gone the wrong way. The top plates showed why: as the comparator's tail rose, both plates were kicked up by 10 to 17 mV, and the differential voltage fell by 8 mV within the first nanosecond of the evaluation and came back only over 30 ns. The kick leaves through the bottom-plate switches, and with the code near full scale the big groups of one side sat on a 3.8 kohm PMOS to VREF (at ss_cold) and those of the other on a 740 ohm NMOS to VSS, so the side on VREF rose further. The threshold moved by more than 3 mV at tt and ff_hot between every group at VCM and every group switched, and by 0.28 mV at ss_cold, where the 90 ns decision outlasts the kick (kickback bench). The pull-up is now a 10 um LVT PMOS, matched to the pull-down rather than sized for speed, and the threshold moves by 0.05 mV at tt and by less than 0.01 mV at ss_cold and ff_hot.
