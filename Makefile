@@ -56,7 +56,7 @@ CORNERS_hold-droop := tt ss_cold ff_hot
 CORNERS_comparator-decision := tt ss_cold ff_hot
 CORNERS_kickback := tt ss_cold ff_hot
 
-# about 2.5 h of CPU a corner, so it runs outside CI
+# about 4 h of CPU a corner, so it runs outside CI
 TESTMODE_CORNERS ?= tt
 CORNERS_testmode = $(TESTMODE_CORNERS)
 

@@ -1,6 +1,6 @@
 Tousar comparator input-referred noise, an estimate from .noise
-* ngspice devices are silent in a transient, so we estimate the noise of the
-* integration phase from .noise on a copy biased at its middle.
+* ngspice devices are silent in a transient, so the noise of the integration
+* phase is estimated from .noise on a copy biased at its middle.
 
 .param per = 416.67n
 
@@ -81,8 +81,8 @@ meas tran time60 when drains=$&level60 rise=1 from=$&clock_fall
 meas tran tail_mid_v find v(xdut.tail) at=$&time50
 
 * The tail limits the current for the first nanosecond at tt, so the span
-* from CLKC falling overstates the integration. We take the shorter of it
-* and the takeover voltage over the slope at mid-integration.
+* from CLKC falling overstates the integration. T is the shorter of it and
+* the takeover voltage over the slope at mid-integration.
 let span_clock = takeover - clock_fall
 let span_slope = (time60 - time40) / 0.2
 let span = span_clock

@@ -80,6 +80,17 @@ Xprobe probe_up low probe_bot probe_vref vcm vdd vss tousar_driver
 .control
 set num_threads=1
 save v(topp) v(topn) i(vprobe_vref) v(probe_bot)
+
+* The lone driver's charge first, in a short run of its own with a fine
+* step: integrated over the long run's points, which ring on the 1 ns edge,
+* the same charge came out 2.4 fF at ss_cold and 29 fF with a 0.05 ns step.
+tran 0.01n 200n 0 0.02n
+meas tran probe_charge integ i(vprobe_vref) from=95n to=195n
+meas tran probe_low find v(probe_bot) at=95n
+meas tran probe_high find v(probe_bot) at=195n
+let driver_cb = probe_charge / (probe_high - probe_low) * 1e15
+set driver_cb_ff = "$&driver_cb"
+
 tran 0.5n 5.02u 0 1n
 rusage trantime tranpoints
 let vdiff = v(topp) - v(topn)
@@ -114,11 +125,6 @@ if error0 > worst
 end
 let lsb_mv = lsb * 1000
 
-meas tran probe_charge integ i(vprobe_vref) from=95n to=295n
-meas tran probe_low find v(probe_bot) at=95n
-meas tran probe_high find v(probe_bot) at=295n
-let driver_cb = probe_charge / (probe_high - probe_low) * 1e15
-
 echo "lsb_mv = $&lsb_mv"
 echo "step8_lsb = $&step8"
 echo "step0_lsb = $&step0"
@@ -126,6 +132,6 @@ echo "group8_error_at_20ns_lsb = $&early_error8"
 echo "settling_group8_lsb = $&error8"
 echo "settling_group0_lsb = $&error0"
 echo "settling_lsb = $&worst"
-echo "driver_cb_ff = $&driver_cb"
+echo "driver_cb_ff = $driver_cb_ff"
 .endc
 .end

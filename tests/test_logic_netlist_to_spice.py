@@ -88,12 +88,6 @@ def test_missing_extraction_fails(tmp_path):
         spice(extracted=tmp_path)
 
 
-def test_pin_missing_from_the_cell_fails(tmp_path):
-    netlist = copy_netlist(tmp_path, ".B(SCAN_EN),", ".C(SCAN_EN),")
-    with pytest.raises(writer.NetlistError, match="pin C"):
-        spice(netlist=netlist)
-
-
 def test_open_input_fails(tmp_path):
     netlist = copy_netlist(tmp_path, "    .RESET_B(RST_N)\n  );\n  sky130_fd_sc_hd__nand2_1 _002_",
                            "  );\n  sky130_fd_sc_hd__nand2_1 _002_")
@@ -102,21 +96,15 @@ def test_open_input_fails(tmp_path):
         spice(netlist=netlist)
 
 
-def test_garbled_netlist_fails(tmp_path):
-    netlist = copy_netlist(tmp_path, "    .Y(_000_)\n", "    .Y(_000_ %\n")
-    with pytest.raises(writer.NetlistError):
-        spice(netlist=netlist)
-
-
-def test_missing_port_fails(tmp_path):
-    netlist = copy_netlist(tmp_path, "  output DEC;\n", "")
-    with pytest.raises(writer.NetlistError, match="missing \\['DEC'\\]"):
-        spice(netlist=netlist)
-
-
-def test_constant_pin_fails(tmp_path):
-    netlist = copy_netlist(tmp_path, ".B(SCAN_EN),", ".B(1'b1),")
-    with pytest.raises(writer.NetlistError, match="constant"):
+@pytest.mark.parametrize("old, new, message", [
+    (".B(SCAN_EN),", ".C(SCAN_EN),", "pin C"),                     # a pin the cell lacks
+    ("    .Y(_000_)\n", "    .Y(_000_ %\n", None),                  # garbled text
+    ("  output DEC;\n", "", "missing \\['DEC'\\]"),                 # a port dropped
+    (".B(SCAN_EN),", ".B(1'b1),", "constant"),                     # a pin tied to a constant
+])
+def test_broken_netlist_fails(tmp_path, old, new, message):
+    netlist = copy_netlist(tmp_path, old, new)
+    with pytest.raises(writer.NetlistError, match=message):
         spice(netlist=netlist)
 
 

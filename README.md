@@ -18,22 +18,26 @@ The input is sampled on the top plates of two binary arrays of 512 cap_mim_m3_1 
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) with the kit's sky130 models, junction areas on every device and estimated wire loads. The logic is the synthesised netlist as the kit's extracted cells. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or `benches/characterise.toml`).
+Every figure is from the schematic (no block is drawn yet) with the kit's sky130 models, junction areas on every device and estimated wire loads. The logic is the synthesised netlist as the kit's cells with their extracted capacitance. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or `benches/characterise.toml`); the record of runs in doc/ gives the commit, the CPU time and the main figures of each.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| good codes of the nine DC inputs | 9 | not run | not run | 9 | schematic | convert |
-| endpoint-fit error, resolved codes (LSB) | see below | not run | not run | 1 | schematic | convert |
-| comparator noise, estimate (mV rms) | 0.373 | 0.187 | 0.504 | 0.8 | schematic | comparator_noise |
-| comparator offset, worst of 30 seeds (mV) | 6.51 | | | 10 | schematic | comparator_offset |
-| comparator decision for 0.23 mV (ns) | 6.3 | 91.6 | 3.8 | 150 at ss_cold | schematic | comparator_decision |
-| comparator energy a decision (pJ) | 0.264 | 0.143 | 0.485 | 0.5 (plan) | schematic | comparator_decision |
-| sampling time constant, worst (ns) | 1.59 | 4.59 | 1.08 | 5 (plan) | schematic | switch_resistance |
-| hold droop over 4.6 us (LSB) | 0.001 | 0.004 | 0.163 | 0.25 at ff_hot (plan) | schematic | hold_droop |
-| total power at 200 kS/s (uW) | see below | | | 10 | schematic | power |
-| VREF energy against the closed form (%) | see below | | | 15 | schematic and model | power |
+| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | schematic | convert |
+| endpoint-fit error, resolved codes (LSB) | 0.188 | 0.427 | 0.509 | 1 (on the extracted array) | schematic | convert |
+| comparator noise, estimate (mV rms) | 0.218 | 0.376 | 0.239 | 0.8 | schematic | comparator_noise |
+| comparator offset, worst of 30 seeds (mV) | 7.15 | | | 10 | schematic | comparator_offset |
+| comparator decision for 0.23 mV (ns) | 8.8 | 78.0 | 5.1 | 150 at ss_cold (plan) | schematic | comparator_decision |
+| comparator energy a decision (pJ) | 0.493 | 0.383 | 0.684 | 0.5 (plan, missed at ff_hot) | schematic | comparator_decision |
+| sampling time constant, worst (ns) | 1.61 | 4.62 | 1.09 | 5 (plan) | schematic | switch_resistance |
+| sampling time-constant spread (ns) | 0.38 | 2.99 | 0.12 | 2 (plan, missed at ss_cold) | schematic | switch_resistance |
+| hold droop over 4.6 us (LSB) | 0.002 | 0.012 | 0.166 | 0.25 at ff_hot (plan) | schematic | hold_droop |
+| comparator threshold shift, array switched (mV) | 0.018 | −0.006 | 0.000 | | schematic | kickback |
+| total power at 200 kS/s (uW) | 6.64 | | | 10 (stretch 6, missed) | schematic | power |
+| of which logic (uW) | 4.57 | | | 5.5 (plan) | schematic | power |
+| VREF energy against the closed form (%) | 5.47 | | | 15 | schematic and closed form | power |
+| CPU time of one conversion (s) | about 360 | | | | schematic | convert |
 
-The testmode transitions, SNDR, DNL and the model's agreement are not built yet. signoff/pending lists them with every other open item.
+The endpoint-fit row of the specification is for the extracted array; the schematic figures above meet its limit, and the extracted one waits for the drawn array. The testmode bench is written but no run of it has finished (about four hours of CPU a corner). SNDR, DNL, the model's agreement, the logic's flow and the layout are not built yet. signoff/pending lists every open item.
 
 ## Using it
 
@@ -44,7 +48,7 @@ Two commands do all of the set-up on a fresh machine:
 | `make` | builds the logic netlist and converts the nine DC inputs on transistors at typical, printing the codes |
 | `make check` | builds everything from source, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
-`make characterise` runs the block characterisation outside CI (switch resistance, DAC settling, hold droop and comparator decision time), with results recorded in doc/.
+`make characterise` runs the block characterisation outside CI (switch resistance, DAC settling, hold droop, comparator decision time and kickback), and `make testmode` the testmode bench at typical (`TESTMODE_CORNERS="tt ss_cold ff_hot"` for all three), with results recorded in doc/.
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Yosys, Icarus Verilog, Magic and the SKY130 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -11,7 +11,7 @@ tousar_comparator is a PMOS-input StrongARM followed by a NOR SR latch. It evalu
 
 ## Operation
 
-While CLKC is high, four minimum NMOS switches hold the integrating nodes DP and DN and the latch nodes OA and OB at VSS, and the tail switch is off. The tail then floats down until the input pair stops conducting. When CLKC falls, the tail switch turns on, the pair charges DP and DN, and the side whose gate is lower charges faster. Once DP and DN pass the threshold of the cross-coupled PMOS (about 1 V), OA and OB rise, the cross-coupled LVT NMOS join in, and the two cross-coupled pairs regenerate. OB wins when INP > INN and sets the NOR latch, which drives OUTP high.
+While CLKC is high, four minimum NMOS switches hold the integrating nodes DP and DN and the latch nodes OA and OB at VSS, the tail switch is off, and a fifth minimum NMOS holds the tail, with the input pair's n-well, at VSS. Every evaluation so starts from the same state, whatever the input and however long the comparator has rested. An earlier netlist let the tail float in reset, and the charge of its first evaluation moved the sampled input by up to 5.6 mV (the failure log has the case). When CLKC falls, the tail switch turns on, the pair charges DP and DN, and the side whose gate is lower charges faster. Once DP and DN pass the threshold of the cross-coupled PMOS (about 1 V), OA and OB rise, the cross-coupled LVT NMOS join in, and the two cross-coupled pairs regenerate. OB wins when INP > INN and sets the NOR latch, which drives OUTP high.
 
 The main sizes are listed below. The netlist gives the reason for every device.
 
@@ -22,6 +22,7 @@ The main sizes are listed below. The netlist gives the reason for every device.
 | cross-coupled PMOS | pfet_01v8 2.8 / 0.7 um | 2 um², its mismatch divided by the integration gain (13 at tt) |
 | cross-coupled NMOS | nfet_01v8_lvt 2 / 0.5 um | starts regeneration earlier at ss_cold |
 | reset switches | nfet_01v8 0.42 / 0.15 um | 200 ns to discharge a few fF |
+| tail reset | nfet_01v8 0.42 / 0.15 um | discharges about 0.2 pF of tail and n-well in reset |
 | NOR latch | PMOS 0.84 / 0.15 um, NMOS 0.42 / 0.15 um | small load on OA and OB |
 
 OA and OB drive the PMOS next to VDD in each NOR gate. Both terminals of that device sit at VDD in either state of the latch, so the load on OA and OB does not depend on the previous decision. The first netlist had them on the inner PMOS and took a 1 mV input the wrong way at tt. Put back into the final netlist for a trial, that order made the offset search of the 30 seeds end on binary fractions of its window (7.999 mV, 3.999 mV), the mark of a decision that follows the previous one.
@@ -34,33 +35,29 @@ Every figure below is from the schematic, with the kit's sky130 models, junction
 
 | figure | tt | ss_cold | ff_hot | target | run |
 |---|---|---|---|---|---|
-| input-referred noise, estimate from .noise (mV rms) | 0.373 | 0.187 | 0.504 | ≤ 0.8 (plan 0.5) | signoff/tousar.toml comparator_noise |
-| integration time T (ns) | 0.87 | 29.5 | 0.34 | | signoff/tousar.toml comparator_noise |
-| offset, worst of 30 seeds (mV) | 6.51 | | | ≤ 10 | signoff/tousar.toml comparator_offset |
-| offset, sample sigma of the 30 seeds (mV) | 3.04 | | | ≤ 3 | same run |
-| offset with no mismatch (mV) | 0.009 | | | | comparator_offset --samples 0 |
-| decision time for ±0.23 mV (ns) | 6.3 | 91.6 | 3.8 | ≤ 150 at ss_cold | benches/characterise.toml comparator_decision |
-| energy a decision from VDD (pJ) | 0.264 | 0.143 | 0.485 | ≤ 0.5 | benches/characterise.toml comparator_decision |
-| input capacitance while integrating (fF a side) | 51.7 | 39.7 | 53.8 | about 60 (1.3% of 4.7 pF) | signoff/tousar.toml comparator_noise |
-| input capacitance in reset (fF a side) | 37.0 | 53.5 | 30.2 | | signoff/tousar.toml comparator_noise |
+| input-referred noise, estimate from .noise (mV rms) | 0.218 | 0.376 | 0.239 | ≤ 0.8 (plan 0.5) | signoff/tousar.toml comparator_noise |
+| integration time T (ns) | 2.72 | 5.81 | 1.67 | | signoff/tousar.toml comparator_noise |
+| offset, worst of 30 seeds (mV) | 7.15 | | | ≤ 10 | signoff/tousar.toml comparator_offset |
+| offset, sample sigma of the 30 seeds (mV) | 3.21 | | | ≤ 3 (plan) | same run |
+| offset with no mismatch (mV) | 0.011 | | | | comparator_offset --samples 0 |
+| decision time for ±0.23 mV (ns) | 8.84 | 78.0 | 5.15 | ≤ 150 at ss_cold | benches/characterise.toml comparator_decision |
+| energy a decision from VDD (pJ) | 0.493 | 0.383 | 0.684 | ≤ 0.5 (plan) | benches/characterise.toml comparator_decision |
+| input capacitance while integrating (fF a side) | 52.9 | 39.2 | 59.0 | about 60 (1.3% of 4.7 pF) | signoff/tousar.toml comparator_noise |
+| input capacitance in reset (fF a side) | 86.1 | 88.5 | 81.5 | | signoff/tousar.toml comparator_noise |
 
-The offset sigma of the 30 seeds, 3.04 mV, is a sample of 30 and carries about 13% of statistical spread. The estimate from the kit's coefficients is 2.6 mV. The worst seed (sample 18) is 6.5 mV against the 10 mV limit.
+All of these are from the netlist with the tail held at VSS in reset. The noise, offset and input-capacitance runs were made on the project as committed with that change, before this page was written, and the decision runs on the same netlist afterwards; the record of runs lists them.
 
-The energy at ff_hot is within 3% of its 0.5 pJ target. A large part of it charges the tail node, which carries the gate and n-well capacitance of the input pair and swings by 0.9 V at ff_hot against 0.5 V at tt. The figure did not move when the time step was cut from 50 ps to 5 ps.
+The offset sigma of the 30 seeds, 3.21 mV, is a sample of 30 and carries about 13% of statistical spread; it is over the plan's 3 mV, which is a design target and not a row of the specification. The estimate from the kit's coefficients is 2.6 mV. The worst seed (sample 18) is 7.15 mV against the 10 mV limit.
 
-We also ran the noise and decision benches once at the corner crossings.
+The energy a decision misses the plan's 0.5 pJ at ff_hot by 37% (0.485 pJ with the floating tail of the earlier netlist). With the tail held at VSS in reset, every evaluation charges the tail and the pair's n-well from 0 V, where the floating tail started part-way up; this is the likely cause, and no run has split the energy by node. The plan's figure is a budget line, not a row: at 0.684 pJ, 11 decisions a conversion and 200 kS/s the comparator draws 1.5 uW at ff_hot. The input capacitance in reset rose from about 37 to 86 fF a side for the same reason, as the pair's gates now see a channel held at VSS; it is part of each top plate's load, and the scratch deck of that failure moved a sampled 1 V input by less than 0.03 mV through a first evaluation.
 
-| case | noise (mV rms) | decision (ns) | energy (pJ) |
-|---|---|---|---|
-| ff, 105 C, 1.62 V | 0.456 | 7.0 | 0.245 |
-| ss, 105 C, 1.62 V | 0.427 | 9.2 | 0.215 |
-| ff, −40 C, 1.98 V | 0.333 | 4.2 | 0.330 |
+The corner-crossing runs of the earlier netlist (ff and ss at 105 °C and 1.62 V, ff at −40 °C and 1.98 V) were not repeated on this one.
 
 ## Noise estimate
 
-ngspice devices make no noise in a transient, so the comparator's noise is an estimate from .noise. The comparator_noise bench first runs a transient from reset and finds the integration phase of the second evaluation. Takeover is where the latch outputs have risen 25 mV, and the integrating nodes' common mode there is the takeover voltage. At tt the current-limited tail delays the start of integration by about a nanosecond, so the time from CLKC falling (2.45 ns at tt) overstates the integration. We take T as the shorter of that time and the takeover voltage divided by the slope of DP and DN at half of it (0.87 ns at tt).
+ngspice devices make no noise in a transient, so the comparator's noise is an estimate from .noise. The comparator_noise bench first runs a transient from reset and finds the integration phase of the second evaluation. Takeover is where the latch outputs have risen 25 mV, and the integrating nodes' common mode there is the takeover voltage. At tt the current-limited tail delays the start of integration by about a nanosecond, so the time from CLKC falling overstates the integration. T is the shorter of that time and the takeover voltage divided by the slope of DP and DN at half of it (2.72 ns at tt on the current netlist).
 
-A second copy of the comparator is then held with its clock low and a long kit NMOS sinking the pair current on each integrating node. A bisection of the sinks' gate voltage (30 steps) puts DP and DN at the mid-integration voltage to within 0.1 mV, and the bench fails if it cannot. The tail then settles 3 to 15 mV below its mid-integration value, which puts the pair's gm slightly low and the estimate on the high side. The input-referred noise of the comparator's own devices is integrated from 10 Hz to 1/(2T). The bench's sinks and resistors stand in for noiseless integrating capacitance and for the array, so their share is taken out using ngspice's per-device totals. Two different sinks (1 / 4 um and 2 / 2 um), whose share of the total was 35% and 57% at tt, gave the same figure to within 1%. Flicker noise adds little: a lower limit of 1 MHz in place of 10 Hz gives 0.373, 0.181 and 0.503 mV.
+A second copy of the comparator is then held with its clock low and a long kit NMOS sinking the pair current on each integrating node. A bisection of the sinks' gate voltage (30 steps) puts DP and DN at the mid-integration voltage to within 0.1 mV, and the bench fails if it cannot. On the earlier netlist the tail then settled 3 to 15 mV below its mid-integration value, which puts the pair's gm slightly low and the estimate on the high side. The input-referred noise of the comparator's own devices is integrated from 10 Hz to 1/(2T). The bench's sinks and resistors stand in for noiseless integrating capacitance and for the array, so their share is taken out using ngspice's per-device totals. On the earlier netlist with a floating tail, two different sinks (1 / 4 um and 2 / 2 um), whose share of the total was 35% and 57% at tt, gave the same figure to within 1%, and flicker noise added little: a lower limit of 1 MHz in place of 10 Hz gave 0.373, 0.181 and 0.503 mV against 0.373, 0.187 and 0.504 mV. Neither check was repeated on the current netlist.
 
 ## Offset
 
@@ -68,7 +65,7 @@ comparator_offset makes one decision a clock, as in a conversion, and moves the 
 
 ## Planted fault
 
-tests/faults/comparator_pair_well.patch ties the n-well of one input device to VDD instead of the tail, a slip that the two-device well layout invites. The body effect shifts that device's threshold, and the comparator_offset row fails. On scratch copies of the project under build/comparator/faultcopy, the patched copy gave offsets of 33.8 to 46.0 mV over the 30 seeds (all 30 over the limit), and the clean copy 6.51 mV at worst. The comparator_noise row does not see this fault, because the bench holds both sides at the same drain voltage and the noise density barely changes.
+tests/faults/comparator_pair_well.patch ties the n-well of one input device to VDD instead of the tail, a slip that the two-device well layout invites. The body effect shifts that device's threshold, and the comparator_offset row fails. On a scratch copy of the project with the tail reset in place, `signoff run` with the patch applied gave offsets of 63.3 to 64.0 mV over the 30 seeds (all 30 over the limit), against 7.15 mV at worst for the clean netlist. The comparator_noise row does not see this fault, because the bench holds both sides at the same drain voltage and the noise density barely changes.
 
 ## CPU time
 
@@ -80,4 +77,4 @@ tests/faults/comparator_pair_well.patch ties the n-well of one input device to V
 
 ## Not done
 
-The clock is fed from a source through 50 Ω with 1 ns edges rather than from the kit OR gate, and the outputs are loaded by an estimated capacitance rather than a flip-flop's transistors. Offset was run at tt only, as the row asks, and kickback onto the array was not measured on its own.
+The clock is fed from a source through 50 Ω with 1 ns edges rather than from the kit OR gate, and the outputs are loaded by an estimated capacitance rather than a flip-flop's transistors. Offset was run at tt only, as the row asks. Kickback onto the array is measured by the kickback bench (benches/characterise.toml kickback, make kickback), which finds the comparator's threshold with every group at VCM and with every group switched: the threshold moved by 0.018 mV at tt, −0.006 mV at ss_cold and less than 0.001 mV at ff_hot. That bench drives CLKC from the kit's or2_2 netlist as signoff supplies it, not the extracted cell of the converter benches, so its thresholds are not the converter's offset.

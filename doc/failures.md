@@ -49,3 +49,9 @@ signoff refused the logic command bench because it never read $SIGNOFF_NETLIST. 
 
 ## Comparator kick turned differential by unequal bottom-plate switches
 The first whole-converter runs with gear integration converted the nine inputs at every corner but missed the endpoint-fit error: 1.75 LSB at tt, 2.24 LSB at ss_cold and 1.88 LSB at ff_hot (convert bench, schematic, driver pull-up of 2 um). The residues before the last decision grew with the input, to 8.8 mV at the top code at ff_hot, and single decisions of up to 6.5 mV had gone the wrong way. The top plates showed why: as the comparator's tail rose, both plates were kicked up by 10 to 17 mV, and the differential voltage fell by 8 mV within the first nanosecond of the evaluation and came back only over 30 ns. The kick leaves through the bottom-plate switches, and with the code near full scale the big groups of one side sat on a 3.8 kohm PMOS to VREF (at ss_cold) and those of the other on a 740 ohm NMOS to VSS, so the side on VREF rose further. The threshold moved by more than 3 mV at tt and ff_hot between every group at VCM and every group switched, and by 0.28 mV at ss_cold, where the 90 ns decision outlasts the kick (kickback bench). The pull-up is now a 10 um LVT PMOS, matched to the pull-down rather than sized for speed, and the threshold moves by 0.05 mV at tt and by less than 0.01 mV at ss_cold and ff_hot.
+
+## Floating comparator tail shifted the sampled input
+With the 10 um pull-up every decision of the convert bench agreed with its residue, yet the endpoint-fit error stayed at 2.07 LSB at tt and 2.33 LSB at ff_hot. In reset the tail switch was off and the tail floated, so it settled at a voltage that depended on the input and on how long the comparator had rested: about 0.25 V after the long sampling phase, 0.66 V after one evaluation at ff_hot. The first evaluation of a frame then charged the tail, the pair's gates and its n-well from that voltage, and the charge it pulled through the pair's gate capacitance stayed on the floating top plates. In a scratch deck a sampled 1 V differential input moved by 5.6 mV and a 0.5 V input by 1.5 mV, a shift that grows faster than the input and so bends the transfer curve. A minimum NMOS now holds the tail and the pair's n-well at VSS while CLKC is high, so every evaluation starts from the same state, and the same deck moves the input by less than 0.03 mV.
+
+## Driver charge read off a coarse time step
+After the pull-up went to 10 um, dac_settling gave the lone driver's bottom-plate share as 43.6 fF at tt but 2.4 fF at ss_cold. The charge was the integral of the VREF probe's current over the points of the 5 us run, whose 1 ns maximum step leaves the current ringing after the select edge, and the integral follows the ringing. A short run of the probe alone with a 0.02 ns step gives 32.3 fF at ss_cold, and 0.01 ns, tighter tolerances or gear integration all give the same within 0.3%. The bench now takes the charge from that short run before the long one.

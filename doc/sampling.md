@@ -34,13 +34,13 @@ tousar_sample has one gate a side. Each gate is an nfet_01v8_lvt of 14 / 0.25 um
 
 The NMOS is 0.25 um long because at ff_hot an open 0.15 um LVT device leaks ten times more with its source at 0.03 V, which would make hold droop several LSB. In these LVT devices the longer channel does not cost resistance at ss_cold.
 
-The PMOS sets a trade between the time-constant spread and the charge that the gate leaves on the plates when it opens. With 88 um the spread at ss_cold was 1.87 ns, inside the 2 ns budget, but the PMOS channel charge gave the sampled value an S-shaped error of 0.97 LSB against a straight line over the nine DC inputs of the convert bench at ss_cold (0.48 LSB at tt, 0.62 LSB at ff_hot). These scratch figures are the odd part of the error, because the first frame of that deck carried a start-up offset. That error adds directly to the converter's endpoint-fit error. At 44 um it is 0.38 LSB at ss_cold (0.23 LSB at tt, 0.35 LSB at ff_hot), and the spread grows to 2.96 ns. We estimate from the time-constant table that the spread costs 0.20 mV rms of tracking distortion for a −0.5 dBFS sine at 99.6 kHz, against 0.15 mV at 88 um. So the smaller PMOS is kept, and the 2 ns spread budget is not met.
+The PMOS sets a trade between the time-constant spread and the charge that the gate leaves on the plates when it opens. With 88 um the spread at ss_cold was 1.87 ns, inside the 2 ns budget, but the PMOS channel charge gave the sampled value an S-shaped error of 0.97 LSB against a straight line over the nine DC inputs of the convert bench at ss_cold (0.48 LSB at tt, 0.62 LSB at ff_hot). These scratch figures are the odd part of the error, because the first frame of that deck carried a start-up offset. That error adds directly to the converter's endpoint-fit error. At 44 um it is 0.38 LSB at ss_cold (0.23 LSB at tt, 0.35 LSB at ff_hot), and the spread grows to 2.96 ns. An estimate from the time-constant table puts the cost of the spread at 0.20 mV rms of tracking distortion for a −0.5 dBFS sine at 99.6 kHz, against 0.15 mV at 88 um. These 44 um figures were taken before the tail reset and the 10 um pull-up. So the smaller PMOS is kept, and the 2 ns spread budget is not met.
 
 Three changes of the gate drive were tried at 88 um before the width was cut, in scratch decks at three corners. Slower gate edges (inverters of 0.5 um length) took the error at ss_cold from 0.97 to 0.3 LSB but raised it at ff_hot to 1.6 LSB. Opening the PMOS first with a slow edge, then the NMOS, gave 0.29 LSB at ss_cold, 0.66 LSB at ff_hot and 1.06 LSB at tt. A fast PMOS edge with a slow NMOS edge gave 0.80 LSB at ss_cold and 1.2 LSB at tt. None was better than the plain drive at every corner.
 
 ## Bottom-plate driver
 
-tousar_driver selects VREF through a pfet_01v8_lvt of 2 / 0.35 um, VSS through an nfet_01v8 of 1 / 0.15 um, and VCM through an LVT gate of 8 / 0.15 um NMOS and 1 / 0.35 um PMOS. The VCM gate is open only while both selects are low. The pull-up and pull-down may close only once the VCM gate has opened, and the VCM gate closes only after both have opened, so the plate never sees two sources.
+tousar_driver selects VREF through a pfet_01v8_lvt of 10 / 0.35 um, VSS through an nfet_01v8 of 1 / 0.15 um, and VCM through an LVT gate of 8 / 0.15 um NMOS and 1 / 0.35 um PMOS. The VCM gate is open only while both selects are low. The pull-up and pull-down may close only once the VCM gate has opened, and the VCM gate closes only after both have opened, so the plate never sees two sources.
 
 | port | function |
 |---|---|
@@ -50,30 +50,34 @@ tousar_driver selects VREF through a pfet_01v8_lvt of 2 / 0.35 um, VSS through a
 | VREF, VCM | references, through their source impedances |
 | VDD, VSS | supply |
 
-One size serves every group, and each plate needs exactly one driver instance: 18 in all, as the top level has them. The P-side driver of group i takes PULL_UP = UP[i] and PULL_DOWN = DN[i], the N-side driver the two crossed. The VCM NMOS is the largest device because it is in series with the array while the input is sampled. On group 8 (2.9 pF at ss_cold) its 220 ohm adds about 0.6 ns, and this is part of the measured sampling time constant below. The pull-up has about 3.8 kohm at ss_cold, which settles group 8 with a time constant near 6 ns.
+One size serves every group, and each plate needs exactly one driver instance: 18 in all, as the top level has them. The P-side driver of group i takes PULL_UP = UP[i] and PULL_DOWN = DN[i], the N-side driver the two crossed. The VCM NMOS is the largest device because it is in series with the array while the input is sampled. On group 8 (2.9 pF at ss_cold) its 220 ohm adds about 0.6 ns, and this is part of the measured sampling time constant below. The pull-up is sized to the pull-down's resistance rather than for speed. The comparator kicks about 15 mV of common mode onto both top plates as it starts to integrate, and that charge leaves through whichever switches hold the bottom plates. With a 2 um pull-up (3.8 kohm at ss_cold against the pull-down's 740 ohm) the side whose big groups sat at VREF rose further, and the kick became differential (the failure log has the case). At 10 um the kickback bench moves the comparator's threshold by under 0.02 mV between every group at VCM and every group switched, at each corner.
 
 ## Results
 
-Every figure is from the schematic netlists, with the comparator (held in reset) as the array's load, through the bench's source impedances. Each bench was run with `signoff sim benches/characterise.toml BENCH --corner CORNER`. The row "ff_hot 1.62 V" adds `--at vdd=1.62`, the fast and hot corner at low supply.
+Every figure is from the schematic netlists, with the comparator (held in reset) as the array's load, through the bench's source impedances, on the netlist with the 10 um pull-up and the comparator's tail reset. Each bench was run with `signoff sim benches/characterise.toml BENCH --corner CORNER` (make switch-resistance, make hold-droop, make dac-settling); the record of runs gives the commit and CPU time. The column "ff_hot 1.62 V" adds `--at vdd=1.62`, the fast and hot corner at low supply.
 
 Sampling gate, from switch_resistance. The figures are the worse of the two sides at each input level. The time constant includes the 100 ohm source and the drivers' VCM gates.
 
 | input (V) | tt (ohm / ns) | ss_cold (ohm / ns) | ff_hot (ohm / ns) | ff_hot 1.62 V (ohm / ns) |
 |---|---|---|---|---|
-| 0 | 75 / 1.22 | 67 / 1.64 | 86 / 0.97 | 99 / 1.16 |
-| 0.03 | 77 / 1.24 | 68 / 1.66 | 87 / 0.97 | 101 / 1.17 |
-| 0.3 | 93 / 1.28 | 91 / 2.09 | 99 / 0.99 | 128 / 1.29 |
-| 0.6 | 128 / 1.38 | 181 / 2.16 | 107 / 1.02 | 158 / 1.36 |
-| 0.7 | 139 / 1.42 | 296 / 2.81 | 109 / 1.03 | 170 / 1.40 |
-| 0.8 | 150 / 1.46 | 532 / 4.54 | 111 / 1.03 | 186 / 1.45 |
-| 0.9 | 165 / 1.52 | 538 / 4.59 | 114 / 1.04 | 200 / 1.49 |
-| 1.17 | 170 / 1.53 | 189 / 2.14 | 128 / 1.08 | 164 / 1.34 |
-| 1.2 | 162 / 1.50 | 176 / 2.06 | 130 / 1.09 | 157 / 1.32 |
+| 0 | 75 / 1.23 | 67 / 1.64 | 86 / 0.97 | 99 / 1.16 |
+| 0.03 | 77 / 1.24 | 68 / 1.67 | 87 / 0.97 | 101 / 1.18 |
+| 0.2 | 86 / 1.28 | 80 / 1.88 | 94 / 0.98 | 117 / 1.25 |
+| 0.3 | 93 / 1.29 | 91 / 2.09 | 99 / 1.00 | 128 / 1.29 |
+| 0.4 | 103 / 1.31 | 106 / 2.12 | 103 / 1.01 | 138 / 1.31 |
+| 0.5 | 115 / 1.34 | 132 / 2.01 | 106 / 1.02 | 148 / 1.33 |
+| 0.6 | 128 / 1.38 | 181 / 2.16 | 107 / 1.03 | 158 / 1.36 |
+| 0.7 | 139 / 1.42 | 296 / 2.82 | 109 / 1.03 | 170 / 1.40 |
+| 0.8 | 150 / 1.47 | 532 / 4.57 | 111 / 1.04 | 186 / 1.45 |
+| 0.9 | 165 / 1.53 | 538 / 4.62 | 114 / 1.05 | 200 / 1.50 |
+| 1.0 | 181 / 1.61 | 335 / 3.13 | 118 / 1.06 | 199 / 1.49 |
+| 1.17 | 170 / 1.55 | 189 / 2.15 | 128 / 1.09 | 164 / 1.35 |
+| 1.2 | 163 / 1.51 | 176 / 2.07 | 130 / 1.10 | 157 / 1.33 |
 
 | figure | tt | ss_cold | ff_hot | ff_hot 1.62 V | budget |
 |---|---|---|---|---|---|
-| worst time constant, 0.03 to 1.17 V (ns) | 1.59 | 4.59 | 1.08 | 1.49 | 5 |
-| time-constant spread, 0.03 to 1.17 V (ns) | 0.37 | 2.96 | 0.11 | 0.34 | 2 (missed at ss_cold) |
+| worst time constant, 0.03 to 1.17 V (ns) | 1.61 | 4.62 | 1.09 | 1.50 | 5 |
+| time-constant spread, 0.03 to 1.17 V (ns) | 0.38 | 2.99 | 0.12 | 0.34 | 2 (missed at ss_cold) |
 | worst resistance, 0 to 1.2 V (ohm) | 181 | 538 | 130 | 200 | |
 | gate's top-plate capacitance a side (fF) | 17.4 | 18.7 | 16.1 | 17.1 | 33 |
 
@@ -81,10 +85,10 @@ Hold and sampled error, from hold_droop. Droop is the change of the differential
 
 | figure | tt | ss_cold | ff_hot | ff_hot 1.62 V | budget |
 |---|---|---|---|---|---|
-| droop, 4.6 us (LSB) | 0.001 | 0.004 | 0.163 | 0.196 | 0.25 at ff_hot |
-| sampled error at +1.14 V (LSB) | 4.35 | 2.72 | 6.95 | 7.15 | |
-| common-mode shift at +1.14 V (mV) | 0.64 | −0.22 | 1.38 | 3.33 | |
-| sampling error off the line (LSB) | 0.23 | 0.56 | 0.30 | 0.47 | |
+| droop, 4.6 us (LSB) | 0.002 | 0.012 | 0.166 | 0.196 | 0.25 at ff_hot |
+| sampled error at +1.14 V (LSB) | 4.37 | 2.72 | 7.02 | 7.12 | |
+| common-mode shift at +1.14 V (mV) | 0.64 | −0.23 | 1.46 | 3.24 | |
+| sampling error off the line (LSB) | 0.23 | 0.56 | 0.34 | 0.49 | |
 
 The sampled error at the ends is mostly a gain error, which the converter's own full scale absorbs. Only its departure from a line adds to the endpoint-fit error.
 
@@ -92,27 +96,29 @@ Array and drivers, from dac_settling. The error is the distance of the different
 
 | figure | tt | ss_cold | budget |
 |---|---|---|---|
-| 1 LSB (mV) | 2.285 | 2.290 | |
-| group 8 error 20 ns after the edge (LSB) | 7.6 | 20.2 | |
-| group 8 error at 208 ns (LSB) | 0.0002 | 0.0014 | 0.1 |
-| group 0 error at 208 ns (LSB) | 0.00004 | 0.0007 | 0.1 |
-| driver's own bottom-plate capacitance (fF) | 17.5 | 11.5 | |
+| 1 LSB (mV) | 2.272 | 2.283 | |
+| group 8 error 20 ns after the edge (LSB) | 0.001 | 0.026 | |
+| group 8 error at 208 ns (LSB) | 0.0007 | 0.0030 | 0.1 |
+| group 0 error at 208 ns (LSB) | 0.00004 | 0.0011 | 0.1 |
+| driver's own bottom-plate capacitance (fF) | 41.9 | 32.9 | |
 
-The driver's capacitance is the charge that a lone driver draws from VREF as its plate moves from VCM to VREF, over the 0.6 V swing. It includes the charge that its gate edges couple to the plate. For the VREF energy closed form, group i's bottom-plate capacitance at tt is the array's estimate plus one driver's 17.5 fF.
+With the 2 um pull-up group 8 was still 7.6 LSB (tt) and 20 LSB (ss_cold) from its final value 20 ns after the edge; the 10 um pull-up settles it within 0.03 LSB by then.
+
+The driver's capacitance is the charge that a lone driver draws from VREF as its plate moves from VCM to VREF, over the 0.6 V swing, taken from a short run with a 0.02 ns step. It includes the 10 um pull-up's channel charge and the charge that its gate edges couple to the plate and to VREF. For the VREF energy closed form, group i's bottom-plate capacitance at tt is the array's estimate plus one driver's 41.9 fF.
 
 | group | units | array estimate (fF) | with driver, tt (fF) |
 |---|---|---|---|
-| 8 | 256 | 140.24 | 157.7 |
-| 7 | 128 | 71.12 | 88.6 |
-| 6 | 64 | 36.56 | 54.1 |
-| 5 | 32 | 19.28 | 36.8 |
-| 4 | 16 | 10.64 | 28.1 |
-| 3 | 8 | 6.32 | 23.8 |
-| 2 | 4 | 4.16 | 21.7 |
-| 1 | 2 | 3.08 | 20.6 |
-| 0 | 1 | 2.54 | 20.0 |
+| 8 | 256 | 140.24 | 182.1 |
+| 7 | 128 | 71.12 | 113.0 |
+| 6 | 64 | 36.56 | 78.5 |
+| 5 | 32 | 19.28 | 61.2 |
+| 4 | 16 | 10.64 | 52.5 |
+| 3 | 8 | 6.32 | 48.2 |
+| 2 | 4 | 4.16 | 46.1 |
+| 1 | 2 | 3.08 | 45.0 |
+| 0 | 1 | 2.54 | 44.4 |
 
-Over the nine groups this is 451 fF, which adds 0.33 pJ, or 14%, to the 2.27 pJ of a conversion at tt.
+Over the nine groups this is 671 fF. The power bench measures its own driver figure at each corner it runs, and its closed form uses that one.
 
 ## Not run
 
