@@ -84,3 +84,5 @@ comparator_noise at the three corners, comparator_offset with 30 seeds at tt and
 ## CI
 
 .ci/run on a clean clone runs the tests and `signoff run signoff/tousar.toml`, which among its checks simulates the convert bench at three corners and the power bench at tt. Those alone take 3,000 to 3,800 s of CPU each, so CI takes more than an hour on this machine, past its 30-minute aim.
+
+The first CI run on a clean clone, of commit 7fd55b1, took 53 minutes and failed: `signoff run` could not judge the function and dc_endpoint_error rows at ss_cold and ff_hot, because it looked for a schematic of tousar_sar under analog/ and found none, so the convert bench ran at tt only. Every other row passed or was on the pending list, with the figures above (noise 0.218 to 0.376 mV, offset 7.15 mV at sample 18, power 6.64 uW, VREF closed form 5.47%, the logic bench with no mismatch) and both planted faults caught. The logic's cell now names the synthesised netlist as its schematic.
