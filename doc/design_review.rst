@@ -40,7 +40,7 @@ pending list.
        with TEST_EN and SCAN_EN high, and DEC registered at the end of the frame.
      - The logic bench (load, read back on SCAN_OUT, frames on both sides of
        T(k)). The testmode bench on transistors (make testmode, outside CI)
-       is written, but no run of it has finished yet.
+       has finished one run, at ff_hot, which gave no figure (see R6).
    * - R4
      - Rounding alone gave up to 0.875 LSB of endpoint-fit error, so the row
        could flip after an unrelated change.
@@ -63,8 +63,9 @@ pending list.
      - Each T(k) is predicted from one frame's residue and then bisected over
        ±0.5 LSB inside one transient.
      - The testmode bench (make testmode): about four hours of CPU a corner on
-       the transistor netlist, so it runs outside CI. No run has finished yet
-       and its row is pending.
+       the transistor netlist, so it runs outside CI. Its one finished run, at
+       ff_hot, ended its bisections at the edge of their window and gave no
+       figure; the row is pending.
    * - R7
      - The VREF closed form left out the bottom-plate parasitic, which adds about
        7% of the energy.
@@ -101,7 +102,7 @@ pending list.
      - In a test frame the groups above the code's lowest set bit j follow the
        code whatever the comparator says, and DEC takes only the bit-j decision.
      - The logic bench's memory-error case. The testmode bench on
-       transistors (make testmode, outside CI) has not finished a run yet.
+       transistors (make testmode, outside CI) has given no figure yet (see R6).
    * - T2
      - A .noise run of a StrongARM has no defined operating point or bandwidth,
        so its figure depends on the deck's stop frequency.

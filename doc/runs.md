@@ -49,13 +49,24 @@ The stretch goal of 6 uW is missed by 0.64 uW; the logic takes more than two thi
 
 `signoff sim benches/characterise.toml testmode --corner CORNER` (make testmode) was started at tt, ss_cold and ff_hot on commit 637a70a. The deck runs 526 clock edges (219 us) in one transient: for each of the transitions 512, 256, 768 and 513, five normal conversions to predict and bisect T(k), then a ten-bit scan load and five test-mode frames.
 
-| corner | CPU at 70 min (s) | clock edges done | CPU an edge (s) | whole corner, extrapolated (h of CPU) | state |
+| corner | CPU at 70 min (s) | clock edges done then | CPU an edge (s) | whole corner (h of CPU) | state |
 |---|---|---|---|---|---|
-| tt | 4161 | about 150 | about 28 | about 4.1 | stopped |
-| ss_cold | 4162 | about 150 | about 28 | about 4.1 | stopped |
-| ff_hot | 4159 | about 160 | about 26 | about 3.8 | still running when this was written |
+| tt | 4161 | about 150 | about 28 | about 4.1, extrapolated | stopped at 70 min |
+| ss_cold | 4162 | about 150 | about 28 | about 4.1, extrapolated | stopped at 70 min |
+| ff_hot | 4159 | about 160 | about 26 | 3.36 (12108 s), wall 3 h 23 min | finished, no figure |
 
-The CPU a corner is past the bench's time-out of 240 minutes, which had been set from an earlier estimate of 2.5 hours, at tt and ss_cold. Those two runs were stopped to leave the machine to CI and to the ff_hot run, so no testmode figure exists at tt or ss_cold, and the row stays on the pending list. The bench's time-out is now 330 minutes.
+The CPU a corner is past the bench's time-out of 240 minutes at tt and ss_cold, which had been set from an earlier estimate of 2.5 hours. Those two runs were stopped to leave the machine to CI and to the ff_hot run. The bench's time-out is now 330 minutes.
+
+The ff_hot run finished inside the time-out and printed, for each transition, the level found by normal conversions and the level found by single test-mode decisions:
+
+| k | normal (mV) | test mode (mV) | difference (LSB) |
+|---|---|---|---|
+| 512 | 0.068 | −1.060 | 0.50 |
+| 256 | −569.055 | −570.357 | 0.58 |
+| 768 | 569.057 | 568.221 | 0.37 |
+| 513 | 1.858 | 1.159 | 0.31 |
+
+Four of its eight bisections ended at the edge of their window (bracket_misses = 4), so the bench printed no transition_delta_lsb and the row has no figure; the differences above are therefore bounds set by the windows, not located transitions. Every test-mode level lies below its normal one. The cause has not been found: the next run should widen the test-mode window and print which bisections missed. The row stays on the pending list.
 
 ## Characterisation (benches/characterise.toml)
 
@@ -86,3 +97,5 @@ comparator_noise at the three corners, comparator_offset with 30 seeds at tt and
 .ci/run on a clean clone runs the tests and `signoff run signoff/tousar.toml`, which among its checks simulates the convert bench at three corners and the power bench at tt. Those alone take 3,000 to 3,800 s of CPU each, so CI takes more than an hour on this machine, past its 30-minute aim.
 
 The first CI run on a clean clone, of commit 7fd55b1, took 53 minutes and failed: `signoff run` could not judge the function and dc_endpoint_error rows at ss_cold and ff_hot, because it looked for a schematic of tousar_sar under analog/ and found none, so the convert bench ran at tt only. Every other row passed or was on the pending list, with the figures above (noise 0.218 to 0.376 mV, offset 7.15 mV at sample 18, power 6.64 uW, VREF closed form 5.47%, the logic bench with no mismatch) and both planted faults caught. The logic's cell now names the synthesised netlist as its schematic.
+
+The second run, of commit 47f585a, took 60 minutes and ended in SIGNOFF OPEN with exit 0: function and dc_endpoint_error were met at all three corners (0.188 to 0.509 LSB), and the figures were the same as those of the runs above. The commit after it changes only the record of runs, the README, the design review table and the pending list's reason for the testmode row, and CI was run once more on it.
