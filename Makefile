@@ -28,7 +28,8 @@ cdac-check:
 	$(PYTHON) analog/gen_cdac.py > build/analog/tousar_cdac.spice
 	cmp build/analog/tousar_cdac.spice analog/tousar_cdac.spice
 
-test:
+# the netlist test reads the built logic netlist too, so build first
+test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

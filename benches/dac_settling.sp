@@ -83,7 +83,8 @@ save v(topp) v(topn) i(vprobe_vref) v(probe_bot)
 
 * The lone driver's charge first, in a short run of its own with a fine
 * step: integrated over the long run's points, which ring on the 1 ns edge,
-* the same charge came out 2.4 fF at ss_cold and 29 fF with a 0.05 ns step.
+* the same charge came out 2.4 fF at ss_cold, against 32 to 33 fF with a
+* step of 0.02 ns or 0.01 ns, tighter tolerances or gear.
 tran 0.01n 200n 0 0.02n
 meas tran probe_charge integ i(vprobe_vref) from=95n to=195n
 meas tran probe_low find v(probe_bot) at=95n

@@ -64,8 +64,8 @@ pending list.
        ±0.5 LSB inside one transient.
      - The testmode bench (make testmode): about four hours of CPU a corner on
        the transistor netlist, so it runs outside CI. Its one finished run, at
-       ff_hot, ended its bisections at the edge of their window and gave no
-       figure; the row is pending.
+       ff_hot, ended four of its eight bisections at the edge of their window
+       and gave no figure; the row is pending.
    * - R7
      - The VREF closed form left out the bottom-plate parasitic, which adds about
        7% of the energy.

@@ -38,7 +38,7 @@ Every figure is from the schematic (no block is drawn yet) with the kit's sky130
 | CPU time of one conversion (s) | about 360 | | | | schematic | convert |
 | flip-flops in the logic | 46 | | | | synthesis (41 dfrtp_1, 5 dfstp_1, 3 dlclkp_1 clock gates, 173 cells, 1973 um²) | make logic, Yosys stat |
 
-The endpoint-fit row of the specification is for the extracted array; the schematic figures above meet its limit, and the extracted one waits for the drawn array. The testmode bench takes about four hours of CPU a corner; its one finished run, at ff_hot, put the test-mode levels 0.31 to 0.58 LSB below the normal ones with its bisections at the edge of their window, so it gave no figure and the cause is still open. SNDR, DNL, the model's agreement, the logic's flow and the layout are not built yet. signoff/pending lists every open item.
+The endpoint-fit row of the specification is for the extracted array; the schematic figures above meet its limit, and the extracted one waits for the drawn array. The testmode bench takes about four hours of CPU a corner; its one finished run, at ff_hot, put the test-mode levels 0.31 to 0.58 LSB below the normal ones with four of its eight bisections at the edge of their window, so it gave no figure and the cause is still open. SNDR, DNL, the model's agreement, the logic's flow and the layout are not built yet. signoff/pending lists every open item.
 
 ## Using it
 

@@ -118,7 +118,7 @@ The driver's capacitance is the charge that a lone driver draws from VREF as its
 | 1 | 2 | 3.08 | 45.0 |
 | 0 | 1 | 2.54 | 44.4 |
 
-Over the nine groups this is 671 fF. The power bench measures its own driver figure at each corner it runs, and its closed form uses that one.
+Over the nine groups this is 671 fF. The power bench measures its own driver figure at each corner it runs, and its closed form uses that one. Its probe is still integrated over the points of its long run, not a fine-step run of its own: at tt it gave 40.6 fF against 41.9 fF here (power bench and dac_settling, schematic, record of runs). The power bench was not changed, because a new run of it takes about an hour of CPU.
 
 ## Not run
 
