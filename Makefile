@@ -26,12 +26,14 @@ main: build
 
 build: logic cdac-check layout
 
-# array layout, drawn with klayout.db
-layout: build/layout/tousar_cdac.gds
+# drawn blocks, one klayout.db script each
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/tousar_*.py))
 
-build/layout/tousar_cdac.gds: layout/tousar_cdac.py
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/tousar_cdac.py $@
+	$(KLAYOUT_PYTHON) $< $@
 
 # the picture in doc/, redrawn only on request
 layout-picture: build/layout/tousar_cdac.gds
