@@ -3,16 +3,7 @@ Tousar convert bench: nine DC inputs converted one after another in one transien
 .include benches/harness.sp
 .include benches/nine_inputs.sp
 
-* centres of nine codes of the nominal transfer
-.param code0 = 88
-.param code1 = 194
-.param code2 = 300
-.param code3 = 406
-.param code4 = 512
-.param code5 = 618
-.param code6 = 724
-.param code7 = 830
-.param code8 = 936
+.include benches/nine_codes.sp
 .include analog/tousar.spice
 .include $ROOT/build/logic/tousar_sar_cosim.spice
 

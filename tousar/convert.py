@@ -9,6 +9,7 @@ the run.
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -19,7 +20,19 @@ from model import tousar as model
 from model.tousar import resolve
 from tousar import waves
 
-NINE_CODES = (88, 194, 300, 406, 512, 618, 724, 830, 936)
+CODES_DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "nine_codes.sp")
+
+
+def read_codes(path=CODES_DECK):
+    """The nine codes in the order code0 .. code8, from the deck that the benches include."""
+    with open(path) as handle:
+        found = dict(re.findall(r"^\.param\s+code(\d)\s*=\s*(\d+)\s*$", handle.read(), re.MULTILINE))
+    if sorted(found) != [str(index) for index in range(9)]:
+        raise ValueError(f"{path}: expected .param code0 .. code8, found {sorted(found)}")
+    return tuple(int(found[str(index)]) for index in range(9))
+
+
+NINE_CODES = read_codes()
 GOOD_TOLERANCE = 51
 SETTLE_MARGIN = 5e-9
 
