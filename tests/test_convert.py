@@ -226,7 +226,26 @@ def test_missing_and_garbled_files_fail(tmp_path):
         waves.trace({"time": np.zeros(2)}, "v(eoc)")
 
 
-def test_deck_converts_the_nine_codes():
+def test_deck_includes_the_nine_codes():
     deck = (Path(__file__).parents[1] / "benches" / "convert.sp").read_text()
-    found = {int(index): int(code) for index, code in re.findall(r"\.param code(\d)\s*=\s*(\d+)", deck)}
-    assert [found[index] for index in range(9)] == list(convert.NINE_CODES)
+    assert ".include benches/nine_codes.sp" in deck
+    assert convert.NINE_CODES == (88, 194, 300, 406, 512, 618, 724, 830, 936)
+
+
+def test_codes_deck_read_in_index_order(tmp_path):
+    deck = tmp_path / "codes.sp"
+    deck.write_text("* codes\n" + "".join(f".param code{index} = {100 + index}\n" for index in (8, 3, 0, 1, 2, 4, 5, 6, 7)))
+    assert convert.read_codes(deck) == tuple(100 + index for index in range(9))
+
+
+def test_codes_deck_missing_or_short_fails(tmp_path):
+    with pytest.raises(OSError):
+        convert.read_codes(tmp_path / "absent.sp")
+    short = tmp_path / "short.sp"
+    short.write_text("".join(f".param code{index} = 5\n" for index in range(8)))
+    with pytest.raises(ValueError):
+        convert.read_codes(short)
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text("".join(f".param code{index} = x{index}\n" for index in range(9)))
+    with pytest.raises(ValueError):
+        convert.read_codes(garbled)
