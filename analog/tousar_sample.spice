@@ -51,13 +51,4 @@ XSNN TOPN S VINN VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.25 nf=2
 XSPN TOPN SB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=4
 + ad=6.38 as=9.57 pd=45.16 ps=67.74
 
-* Wire loads, estimates
-* S and SB run about 50 um to both gates on metal 1.
-CWS S VSS 5f
-CWSB SB VSS 5f
-CWSAMPLE_B SAMPLE_B VSS 1f
-CWSAMPLE_D SAMPLE_D VSS 1f
-CWVINP VINP VSS 2f
-CWVINN VINN VSS 2f
-
 .ends tousar_sample
