@@ -150,6 +150,11 @@ Xcdac topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 
 + vcm vss tousar_cdac
 Xcomparator topp topn clkc cmp cmpn vdd vss tousar_comparator
 
+* Gear and a tight reltol, because with the defaults the held value of one
+* side moved by 1.4 mV with the extracted gate and the two ends differed by
+* 0.5 LSB from a run at reltol 1e-4.
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(topp) v(topn) v(inp_source) v(inn_source) v(vcm_source)
