@@ -115,6 +115,48 @@ The driver's capacitance is the charge that a lone driver draws from VREF as its
 
 Over the nine groups this is 950 fF, against 671 fF with the first cut's estimates, mostly because each plate couples to the plates beside it. The power bench measures its own driver figure at each corner it runs, and its closed form uses that one. Its probe is still integrated over the points of its long run, not a fine-step run of its own: at tt it gave 40.6 fF against 41.9 fF here (power bench and dac_settling, schematic, record of runs).
 
+## Sampling gate layout
+
+layout/tousar_sample.py draws the gate with klayout.db, and `make layout` writes build/layout/tousar_sample.gds. The block is 21.0 x 24.8 um (520 um²). The two gates are mirror images about the block's vertical axis, which is the macro's axis, with the P side on the left. In each gate the NMOS (two fingers of 7 um) sits below and the PMOS (four fingers of 11 um) above it in the n-well, with vertical fingers. The drains collect on metal 2 rails that run out to a trunk on the block's outer edge, so each top plate leaves on its own side toward the array. The sources collect on rails that run in to an input trunk beside the inverters, which comes down to the bottom edge.
+
+The inverter chain sits on the axis between the two gates, its PMOS in the same n-well. S and SB run across it on metal 2 and reach each gate on metal 1 under the input trunk, so both sides see the same gate wiring. VDD runs on metal 1 along the top over the n-well's tap, and VSS along the bottom over the substrate tap.
+
+| port | layer and place |
+|---|---|
+| VINP, VINN | metal 2, bottom edge, inner trunk of each side |
+| TOPP, TOPN | metal 2, outer edge of each side |
+| SAMPLE | metal 3, bottom edge near the axis |
+| VDD, VSS | metal 1, top and bottom edges |
+
+S and SB are labelled on metal 2 as well, so that a bench can probe them.
+
+Magic extracts 90.9 fF of wiring capacitance in the block. The largest part is 9.6 fF between each input and its top plate, mostly the side walls of the interleaved source and drain strips (local interconnect and metal 1) along the 58 um of channel width a side. The schematic has no such term, because its devices have no source-to-drain capacitance. With the gate open this couples about 0.2% of any input change onto the plate. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, which by that estimate moves those residues by about 0.5 mV (0.2 LSB). That has not been simulated yet.
+
+The sample_hold bench holds the nine DC inputs of the convert bench on the extracted gate and the extracted array, one frame each after a warm-up frame at the last input. SAMPLE is high for two clock cycles, through 50 ohm with 1 ns edges and 10 fF of wire, and each input changes during the hold before its own frame. The bottom plates sit at VCM through 200 ohm each, standing in for a driver's VCM switch, and the comparator is a bench capacitor of 86 fF a side, its input capacitance in reset at tt from the comparator notes. We read the held differential value 200 ns after SAMPLE falls. After the last frame group 8 moves as a D9 = 1 decision would, and its step over 256 units gives the LSB at the top plates. tousar/sample_hold.py takes the endpoint-fit error of the nine held values against the applied inputs in that LSB.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| endpoint-fit error of the held value (LSB) | 0.326 | 0.448 | 0.196 | 1 |
+| 1 LSB at the top plates (mV) | 2.272 | 2.283 | 2.258 | |
+| gain of the held value | 1.0089 | 1.0050 | 1.0144 | |
+| ngspice CPU of the run (s) | 2.8 | 2.7 | 2.0 | |
+
+These figures are from `signoff run signoff/tousar_sample.toml`, which also found no DRC error in Magic or KLayout and an LVS match in netgen for both the gate and the array. The same bench on the schematic gate and array gave 0.351 LSB at tt (`signoff sim signoff/tousar_sample.toml sample_hold --corner tt --schematic`). A scratch run at tt with a 0.2 ns step and reltol 1e-6 gave 0.326 LSB again, so the figure is not the integrator's.
+
+The crossings' gate benches were run on the extracted gate from scratch copies of benches/characterise.toml and benches/crossings.toml that list its layout. hold_droop now integrates with gear at reltol 1e-4. With ngspice's defaults it put the held value of one side 1.4 mV off the other at tt on the extracted gate, and the sampled error at the ends moved by 0.5 LSB against a run at reltol 1e-4. A run at reltol 1e-5 agreed with 1e-4 to 0.001 LSB.
+
+| figure, extracted gate | tt | ss_cold | ff_hot 1.62 V | budget |
+|---|---|---|---|---|
+| worst time constant, 0.03 to 1.17 V (ns) | 1.72 | 4.92 | | 5 |
+| time-constant spread, 0.03 to 1.17 V (ns) | 0.41 | 3.21 | | 2 |
+| worst resistance, 0 to 1.2 V (ohm) | 182 | 543 | | |
+| gate's top-plate capacitance a side (fF) | 30.1 | 31.3 | | 33 |
+| droop, 4.6 us (LSB) | 0.001 | | 0.183 | 0.25 at ff_hot |
+| sampled error at +1.14 V (LSB) | 4.62 | | 7.09 | |
+| sampling error off the line (LSB) | 0.351 | | 0.428 | |
+
+The tt column is from `signoff sim` of switch_resistance and hold_droop on the scratch copy of benches/characterise.toml, and the others from the scratch copy of benches/crossings.toml at ss_cold and ff_hot_low_supply. The gate's top-plate capacitance rose from 17.4 fF on the schematic to 30.1 fF, and the input coupling above is most of the rise. At ss_cold the time-constant spread grew from 2.99 ns on the schematic to 3.21 ns, and the worst time constant to 4.92 ns, still under its 5 ns. The same hold_droop deck on the schematic gate gave 0.347 LSB off the line at tt.
+
 ## Not run
 
 dac_settling was run at tt and ss_cold only, and hold_droop at all three corners and at ff_hot with 1.62 V. The sampling error here was measured on DC inputs. The model's block runs add the rest at every corner: the gate's kT/C noise from .noise on the array (an estimate, 0.12 to 0.14 mV rms) and the held value of a 1.1 V sine at 15/32 of fs on the gate's real load, whose fit leaves 0.17 to 0.37 mV rms (the record of runs, model bench).
