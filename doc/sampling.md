@@ -130,7 +130,17 @@ The inverter chain sits on the axis between the two gates, its PMOS in the same 
 
 S and SB are labelled on metal 2 as well, so that a bench can probe them.
 
-Magic extracts 90.9 fF of wiring capacitance in the block. The largest part is 9.6 fF between each input and its top plate, mostly the side walls of the interleaved source and drain strips (local interconnect and metal 1) along the 58 um of channel width a side. The schematic has no such term, because its devices have no source-to-drain capacitance. With the gate open this couples about 0.2% of any input change onto the plate. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, which by that estimate moves those residues by about 0.5 mV (0.2 LSB). That has not been simulated yet.
+Magic extracts 90.9 fF of wiring capacitance in the block. The largest part is 9.6 fF between each input and its top plate, mostly the side walls of the interleaved source and drain strips (local interconnect and metal 1) along the 58 um of channel width a side. The schematic has no such term, because its devices have no source-to-drain capacitance. With the gate open this couples about 0.2% of any input change onto the plate, and while the input sits on its source it adds to the top plate's load for every DAC step.
+
+That coupling breaks the model's agreement with the transistors. We ran the convert bench at tt from a scratch copy of signoff/tousar.toml that lists the gate's layout. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, and the top plates took an extra 0.46 mV (0.2 LSB) at each step. The model's fitted top-plate load rose by 2.8 fF, which is less than the coupling adds, so the transistors' gain error grew by 0.8 to 1.0 LSB at the outer inputs against the model's 0.4 LSB. The same run with only the two input couplings taken out of the extraction (the configuration's `extracted` key on an edited copy) put both figures back. The schematic column is `signoff sim signoff/tousar.toml convert --corner tt` on the same commit, whose gate schematic no longer carries its wire estimates.
+
+| figure, convert at tt | schematic gate | extracted gate | extracted, input coupling removed | limit |
+|---|---|---|---|---|
+| dc_endpoint_error (LSB) | 0.232 | 0.313 | 0.268 | 1 |
+| model_agreement (LSB) | 0.254 | 0.885 | 0.269 | 0.5 |
+| unit step, transistors / model (mV) | 2.2954 / 2.2939 | 2.2862 / 2.2913 | 2.2916 / 2.2925 | |
+
+We tried the strips on a single 11 um PMOS of four fingers in Magic. Without metal 1 on the strips, each pair couples 0.82 fF instead of 1.27 fF, and strips widened from 0.29 to 0.7 um bring that to 0.62 fF at the cost of more drain junction, so no drawing of these fingers removes most of it. The gate's layout is therefore not listed in signoff/tousar.toml yet, and the converter benches still simulate its schematic.
 
 The sample_hold bench holds the nine DC inputs of the convert bench on the extracted gate and the extracted array, one frame each after a warm-up frame at the last input. SAMPLE is high for two clock cycles, through 50 ohm with 1 ns edges and 10 fF of wire, and each input changes during the hold before its own frame. The bottom plates sit at VCM through 200 ohm each, standing in for a driver's VCM switch, and the comparator is a bench capacitor of 86 fF a side, its input capacitance in reset at tt from the comparator notes. We read the held differential value 200 ns after SAMPLE falls. After the last frame group 8 moves as a D9 = 1 decision would, and its step over 256 units gives the LSB at the top plates. tousar/sample_hold.py takes the endpoint-fit error of the nine held values against the applied inputs in that LSB.
 
