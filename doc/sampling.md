@@ -140,6 +140,8 @@ That coupling breaks the model's agreement with the transistors. We ran the conv
 | model_agreement (LSB) | 0.254 | 0.885 | 0.269 | 0.5 |
 | unit step, transistors / model (mV) | 2.2954 / 2.2939 | 2.2862 / 2.2913 | 2.2916 / 2.2925 | |
 
+The same scratch runs with the gate's layout at ss_cold and ff_hot gave model_agreement 0.754 and 0.767 LSB, and dc_endpoint_error 0.447 and 0.574 LSB.
+
 We tried the strips on a single 11 um PMOS of four fingers in Magic. Without metal 1 on the strips, each pair couples 0.82 fF instead of 1.27 fF, and strips widened from 0.29 to 0.7 um bring that to 0.62 fF at the cost of more drain junction, so no drawing of these fingers removes most of it. The gate's layout is therefore not listed in signoff/tousar.toml yet, and the converter benches still simulate its schematic.
 
 The sample_hold bench holds the nine DC inputs of the convert bench on the extracted gate and the extracted array, one frame each after a warm-up frame at the last input. SAMPLE is high for two clock cycles, through 50 ohm with 1 ns edges and 10 fF of wire, and each input changes during the hold before its own frame. The bottom plates sit at VCM through 200 ohm each, standing in for a driver's VCM switch, and the comparator is a bench capacitor of 86 fF a side, its input capacitance in reset at tt from the comparator notes. We read the held differential value 200 ns after SAMPLE falls. After the last frame group 8 moves as a D9 = 1 decision would, and its step over 256 units gives the LSB at the top plates. tousar/sample_hold.py takes the endpoint-fit error of the nine held values against the applied inputs in that LSB.
