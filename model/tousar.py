@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from tousar import cdac, energy, netlist
+from tousar.convert import resolve
 
 GROUPS = 9
 BITS = 10
@@ -195,22 +196,6 @@ def convert(sampled, dac, threshold, noise=0.0, rng=None):
                 unit = np.abs(moved)
             residue = residue + moved
     return codes, resolve(codes, last, unit, threshold)
-
-
-def resolve(code, residue, step, threshold=0.0):
-    """Code with a fraction, from the residue before the last decision.
-
-    The last decision splits codes 2m and 2m + 1 where the residue equals the
-    comparator's threshold, so the code's position is
-    2m + 0.5 + (residue - threshold) / step, clipped to [code - 0.5, code + 0.5].
-    """
-    code = np.asarray(code)
-    step = np.asarray(step, dtype=float)
-    if np.any(step <= 0):
-        raise ValueError(f"unit step must be positive, got {step}")
-    base = code - (code & 1)
-    value = np.clip(base + 0.5 + (residue - threshold) / step, code - 0.5, code + 0.5)
-    return float(value) if value.ndim == 0 else value
 
 
 def ideal_code(vid, vref):

@@ -1,12 +1,4 @@
-"""The convert bench: codes, resolved codes and endpoint-fit error of the nine DC
-conversions, and the model's prediction of the same codes.
-
-Each code is resolved by the comparator's input just before its last
-decision, less the comparator's threshold, in units of the unit group's own
-step measured in the same frame, and clipped to the code's cell, so a wrong
-last decision still shows. The threshold is estimated from every decision of
-the run.
-"""
+"""Codes, resolved codes and endpoint-fit error of the converter's DC conversions."""
 
 import os
 import re
@@ -14,10 +6,6 @@ import sys
 
 import numpy as np
 
-from model import bench as model_bench
-from model import blocks, spice
-from model import tousar as model
-from model.tousar import resolve
 from tousar import waves
 
 CODES_DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "nine_codes.sp")
@@ -126,6 +114,22 @@ def frames(data, nominal_step):
     return result
 
 
+def resolve(code, residue, step, threshold=0.0):
+    """Code with a fraction, from the residue before the last decision.
+
+    The last decision splits codes 2m and 2m + 1 where the residue equals the
+    comparator's threshold, so the code's position is
+    2m + 0.5 + (residue - threshold) / step, clipped to [code - 0.5, code + 0.5].
+    """
+    code = np.asarray(code)
+    step = np.asarray(step, dtype=float)
+    if np.any(step <= 0):
+        raise ValueError(f"unit step must be positive, got {step}")
+    base = code - (code & 1)
+    value = np.clip(base + 0.5 + (residue - threshold) / step, code - 0.5, code + 0.5)
+    return float(value) if value.ndim == 0 else value
+
+
 def report(measured, targets=NINE_CODES, vref=1.2):
     if len(measured) != len(targets):
         raise waves.WaveformError(f"{len(measured)} conversions, expected {len(targets)}")
@@ -150,49 +154,3 @@ def report(measured, targets=NINE_CODES, vref=1.2):
         figures[f"code_{index}"] = code
         figures[f"resolved_{index}"] = round(value, 4)
     return figures
-
-
-def prediction(known, threshold, targets=NINE_CODES):
-    """The model's resolved codes of the nine applied inputs."""
-    vref, vcm = known["vref"], known["vcm"]
-    gain = known["gain"]
-    held = model.fit_sampling(gain["inputs"], gain["held"])
-    dac = model.steps(known["array"], vref, vcm, known["extra"])
-    inputs = np.array([nominal_vid(code, vref) for code in targets])
-    _, resolved = model.convert(model.sampled_value(held, inputs), dac, threshold)
-    return resolved, dac
-
-
-def main():
-    # model block runs
-    known = model_bench.parameters()
-    threshold = blocks.run_threshold()
-
-    # the nine conversions on transistors
-    spice.run("benches/convert.sp", "convert")
-    vref = known["vref"]
-    folder = os.environ["SIGNOFF_DIR"]
-    measured = frames(waves.load_wrdata(os.path.join(folder, "convert.txt")), nominal_step=vref / 512)
-    figures = report(measured, vref=vref)
-
-    # the model's prediction of the same nine codes
-    resolved, dac = prediction(known, threshold)
-    transistors = [figures[f"resolved_{index}"] for index in range(len(NINE_CODES))]
-    inputs = [nominal_vid(code, vref) for code in NINE_CODES]
-    delta, errors, model_errors = model.agreement(inputs, transistors, resolved, vref)
-    figures["code_error_delta_lsb"] = delta
-    figures["model_unit_step_mv"] = 1e3 * float(np.abs(dac[0]).mean())
-    figures["model_threshold_mv"] = 1e3 * threshold
-    figures["model_top_plate_extra_ff"] = 1e15 * known["extra"]
-    for index, (error, predicted) in enumerate(zip(errors, model_errors)):
-        figures[f"code_error_{index}"] = round(float(error), 4)
-        figures[f"model_code_error_{index}"] = round(float(predicted), 4)
-    spice.print_figures(figures)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveformError, spice.SpiceError, model.ModelError, ValueError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -56,7 +56,7 @@ Every block run is a short deck in benches/, built on the corner's header and th
 
 ## Benches
 
-The model bench (`python3 -m model.bench`) runs the five block runs and prints the SNDR, DNL and clip margin rows with the figures behind them. The convert bench (`python3 -m tousar.convert`) runs the gain and threshold runs, then the nine DC conversions on transistors, then the model's prediction of the same nine inputs, and prints code_error_delta_lsb, the largest difference between the model's and the transistors' code errors. Each code error is the resolved code less the ideal code of the applied input, so gain and offset count.
+The model bench (`python3 -m model.bench`) runs the five block runs and prints the SNDR, DNL and clip margin rows with the figures behind them. The convert bench (`python3 -m runners.convert`) runs the gain and threshold runs, then the nine DC conversions on transistors, then the model's prediction of the same nine inputs, and prints code_error_delta_lsb, the largest difference between the model's and the transistors' code errors. Each code error is the resolved code less the ideal code of the applied input, so gain and offset count.
 
 ## Tests
 
