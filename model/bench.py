@@ -30,13 +30,17 @@ def parameters():
             "extra": model.fit_extra(array, gain["measured"], vref, vcm)}
 
 
-def record(dac, held, slope_terms, threshold, noise, ktc, seed=RECORD_SEED):
-    """Codes of the coherent record, and its amplitude."""
+def record(dac, held, slope_terms, threshold, noise, sampled_noise, seed=RECORD_SEED):
+    """Codes of the coherent record, and its amplitude.
+
+    Each sample takes one draw of the sampled charge noise, and each decision
+    one of NOISE.
+    """
     rng = np.random.default_rng(seed)
     amplitude = 10 ** (-BACKOFF_DB / 20) * model.full_scale(dac)
     value, slope = model.coherent_sine(amplitude, RECORD_CYCLES, RECORD_POINTS)
     sampled = model.sampled_value(held, value, slope * SAMPLE_RATE, slope_terms)
-    sampled = sampled + ktc * rng.standard_normal(value.size)
+    sampled = sampled + sampled_noise * rng.standard_normal(value.size)
     codes, _ = model.convert(sampled, dac, threshold, noise, rng)
     return codes, amplitude
 
@@ -45,8 +49,10 @@ def main():
     known = parameters()
     vref, vcm, array, extra, sigma = (known[name] for name in ("vref", "vcm", "array", "extra", "sigma"))
     threshold = blocks.run_threshold()
-    noise = blocks.run_noise()
-    ktc = blocks.run_ktc()
+    comparator_noise = blocks.run_noise()
+    tracking, bounce, held_p, held_n = blocks.run_ktc()
+    sampled_noise = model.sampled_charge_noise(held_p, held_n, spice.corner_value("SIGNOFF_TEMP"))
+    noise = model.decision_noise(comparator_noise, bounce)
     held, slope_terms, residual = blocks.run_sampling()
 
     worst = model.dnl_draws(array, sigma, vref, vcm, extra, DRAWS, MISMATCH_SEED)
@@ -54,7 +60,7 @@ def main():
 
     drawn = model.drawn(array, sigma, np.random.default_rng(MISMATCH_SEED))
     dac = model.steps(drawn, vref, vcm, extra)
-    codes, amplitude = record(dac, held, slope_terms, threshold, noise, ktc)
+    codes, amplitude = record(dac, held, slope_terms, threshold, noise, sampled_noise)
     scale = model.full_scale(dac)
 
     figures = {
@@ -65,8 +71,13 @@ def main():
         "clip_margin_mv": 1e3 * (scale - amplitude - abs(threshold)),
         "full_scale_mv": 1e3 * scale,
         "threshold_mv": 1e3 * threshold,
-        "comparator_noise_estimate_mv": 1e3 * noise,
-        "ktc_noise_estimate_mv": 1e3 * ktc,
+        "comparator_noise_estimate_mv": 1e3 * comparator_noise,
+        "sampled_charge_noise_estimate_mv": 1e3 * sampled_noise,
+        "bounce_noise_estimate_mv": 1e3 * bounce,
+        "decision_noise_estimate_mv": 1e3 * noise,
+        "tracking_noise_estimate_mv": 1e3 * tracking,
+        "held_top_p_ff": 1e15 * held_p,
+        "held_top_n_ff": 1e15 * held_n,
         "sampling_fit_residual_mv": 1e3 * residual,
         "top_plate_extra_ff": 1e15 * extra,
         "unit_capacitance_ff": 1e15 * array.unit,

@@ -79,9 +79,17 @@ def run_noise():
 
 
 def run_ktc():
-    """Differential noise on the top plates with the gate on, in volts rms (an estimate)."""
-    log = spice.run("benches/model_ktc.sp", "ktc")
-    return 1e-3 * spice.figure(spice.figures(log), "ktc_noise_mv", "the kT/C run")
+    """Top-plate noise of the kT/C run, in volts rms, and each top plate's held capacitance in farads.
+
+    Returns (tracking, bounce, held_p, held_n): the differential noise with the
+    gate on, the differential noise with the gate off from 1 kHz up (estimates
+    from .noise), and the capacitance of TOPP and TOPN with the gate off.
+    """
+    found = spice.figures(spice.run("benches/model_ktc.sp", "ktc"))
+    tracking, bounce = (1e-3 * spice.figure(found, name, "the kT/C run")
+                        for name in ("tracking_noise_mv", "bounce_noise_mv"))
+    held_p, held_n = (1e-15 * spice.figure(found, name, "the kT/C run") for name in ("top_p_ff", "top_n_ff"))
+    return tracking, bounce, held_p, held_n
 
 
 # the sampling run's sine and frames

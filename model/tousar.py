@@ -225,6 +225,29 @@ def fit_sampling(vid, held, degree=3):
     return np.polynomial.polynomial.polyfit(vid, held, degree)
 
 
+# Noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def sampled_charge_noise(held_p, held_n, celsius):
+    """Differential rms of the charge frozen on the top plates at the sampling edge.
+
+    Each top plate keeps kT·C of charge variance, where C is its capacitance
+    with the bottom plates held, so the held difference varies by
+    kT/Cp + kT/Cn.
+    """
+    if held_p <= 0 or held_n <= 0:
+        raise ModelError(f"held top-plate capacitances must be positive, got {held_p} and {held_n}")
+    kelvin = celsius + 273.15
+    return float(np.sqrt(BOLTZMANN * kelvin * (1 / held_p + 1 / held_n)))
+
+
+def decision_noise(comparator, bounce):
+    """Noise of each decision: the comparator's own and the array's bounce, uncorrelated."""
+    return float(np.hypot(comparator, bounce))
+
+
 # Linearity and spectrum
 
 def transition_steps(dac):

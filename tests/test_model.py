@@ -162,6 +162,29 @@ def test_noise_lowers_the_sndr():
     assert model.sndr(codes) < 56
 
 
+def test_sampled_charge_noise_is_kt_over_c():
+    # 4.73 pF a side at 27 C holds 41.8 uV of differential charge noise
+    assert model.sampled_charge_noise(4.73e-12, 4.73e-12, 27.0) == pytest.approx(41.8e-6, rel=0.01)
+    assert model.sampled_charge_noise(1e-12, 3e-12, 27.0) == pytest.approx(
+        np.sqrt(1.380649e-23 * 300.15 * (1 / 1e-12 + 1 / 3e-12)))
+    assert model.sampled_charge_noise(3e-12, 1e-12, 27.0) == model.sampled_charge_noise(1e-12, 3e-12, 27.0)
+    assert model.sampled_charge_noise(4.73e-12, 4.73e-12, -40.0) < model.sampled_charge_noise(
+        4.73e-12, 4.73e-12, 105.0)
+
+
+def test_sampled_charge_noise_needs_a_capacitance():
+    with pytest.raises(model.ModelError):
+        model.sampled_charge_noise(0.0, 4.73e-12, 27.0)
+    with pytest.raises(model.ModelError):
+        model.sampled_charge_noise(4.73e-12, -1e-12, 27.0)
+
+
+def test_decision_noise_adds_in_quadrature():
+    assert model.decision_noise(3e-4, 4e-4) == pytest.approx(5e-4)
+    assert model.decision_noise(4e-4, 3e-4) == pytest.approx(5e-4)
+    assert model.decision_noise(2e-4, 0.0) == pytest.approx(2e-4)
+
+
 def test_sndr_of_a_flat_record_fails():
     with pytest.raises(model.ModelError):
         model.sndr(np.full(4096, 512))

@@ -28,7 +28,27 @@ with p and q cubics. p carries the gate's gain, offset and charge injection, and
 
 ## Noise
 
-ngspice devices are silent in a transient, so both noise figures are estimates from .noise and are printed with "estimate" in their names. The comparator's input-referred noise comes from its own bench (comparator_noise), and the kT/C noise from the sampling gate on the array with the gate on (benches/model_ktc.sp). In the coherent record each sample gets a seeded Gaussian draw of the kT/C noise and each decision one of the comparator noise.
+ngspice devices are silent in a transient, so every noise figure here is an estimate and is printed with "estimate" in its name. Three kinds of noise reach a decision, and we keep them apart because they act at different times.
+
+The comparator's own input-referred noise comes from its bench (comparator_noise) and is fresh at each decision.
+
+The charge frozen on the top plates when the gate opens is drawn once a conversion. By equipartition each top plate keeps a charge variance of kT·C, where C is its capacitance with the bottom plates held, so the held difference varies by
+
+    σ² = kT/Cp + kT/Cn
+
+The kT/C run (benches/model_ktc.sp) measures Cp and Cn from each top plate's impedance at 1 MHz with the gate off. At tt they are 5.21 pF each (the array's 4.73 pF with the gate, the comparator's input and the wiring), which gives 39.9 uV rms.
+
+The array also bounces at each decision. With the gate off, the thermal noise of the drivers' switches moves the bottom plates, and the array divides it onto the top plates. The kT/C run takes this as the differential top-plate noise with the gate off, integrated from 1 kHz, far above the off gate's corner, so the frozen charge is left out. At tt it is 0.131 mV rms. We add it to the comparator's noise in quadrature at each decision without the comparator's integration filtering it, so this term is pessimistic.
+
+The same run also prints the top plates' noise with the gate on (0.134 mV rms at tt). That is the whole voltage noise of a tracking plate, whose capacitance to ground through the drivers' VCM switches is only the plate's parasitic and the bottom plates' own, so it is neither the frozen charge nor the bounce, and the model does not use it. Earlier versions added this figure once a conversion.
+
+| noise | source | when drawn | tt, mV rms |
+|---|---|---|---|
+| comparator | comparator_noise, .noise | each decision | 0.218 |
+| array bounce | model_ktc, gate off, .noise | each decision | 0.131 |
+| sampled charge | kT/Cp + kT/Cn, Cp and Cn from model_ktc | each conversion | 0.040 |
+
+The tt figures are from `signoff sim signoff/tousar.toml model --corner tt` on the schematic blocks and the extracted array. In the coherent record each sample gets a seeded Gaussian draw of the sampled charge noise and each decision one of the comparator's and the bounce's noise together.
 
 ## Spectrum and clip margin
 
@@ -51,7 +71,7 @@ Every block run is a short deck in benches/, built on the corner's header and th
 | gain | model_gain.sp | held inputs at ±0.95, ±0.45, ±0.1 V and every group's step on each decision, with the array, gate, drivers and comparator, decisions forced |
 | threshold | comparator_offset.sp | the comparator's threshold by successive approximation over ±128 mV |
 | comparator noise | comparator_noise.sp | input-referred noise (estimate) |
-| kT/C | model_ktc.sp | top-plate noise with the gate on (estimate) |
+| kT/C | model_ktc.sp | top-plate noise with the gate on and off (estimates), and each top plate's held capacitance |
 | sampling | model_sampling.sp | the held value of a 1.1 V sine at 15/32 of fs over 32 frames |
 
 ## Benches
