@@ -13,6 +13,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all main check build test signoff pending clean layout layout-picture cdac-check plots
 .PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision comparator-energy kickback testmode-null
+.PHONY: convert-between
 .PHONY: crossings crossings-convert
 
 all: main
@@ -73,6 +74,7 @@ check: build test signoff pending
 characterise: switch-resistance dac-settling hold-droop comparator-decision comparator-energy kickback
 
 CHARACTERISE_TARGETS := switch-resistance dac-settling hold-droop comparator-decision comparator-energy kickback testmode-null
+CHARACTERISE_TARGETS += convert-between
 
 $(CHARACTERISE_TARGETS): SHELL := /bin/bash
 $(CHARACTERISE_TARGETS): build
@@ -90,6 +92,9 @@ CORNERS_kickback := tt ss_cold ff_hot
 
 # T(512), T(256) and a test frame across the rails, outside CI
 CORNERS_testmode-null := tt ss_cold ff_hot
+
+# the model's DC transfer between the nine inputs, outside CI
+CORNERS_convert-between := tt ss_cold ff_hot
 
 # Shortest bench of each analog block at the crossings of the supply and
 # temperature ranges, outside CI. One run at a time, each in its own folder,

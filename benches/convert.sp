@@ -1,9 +1,9 @@
 Tousar convert bench: nine DC inputs converted one after another in one transient
 
 .include benches/harness.sp
+* codes code0 .. code8 are set by runners/convert.py, from benches/nine_codes.sp unless it is given others
 .include benches/nine_inputs.sp
 
-.include benches/nine_codes.sp
 .include analog/tousar.spice
 .include $ROOT/build/logic/tousar_sar_cosim.spice
 

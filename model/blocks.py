@@ -92,6 +92,64 @@ def run_ktc():
     return tracking, bounce, held_p, held_n
 
 
+# Balance run: frames on the centres of codes that no bench converts, each with
+# its ideal code's decisions forced
+BALANCE_CODES = (20, 120, 230, 330, 440, 583, 693, 793, 903, 1003)
+DQ_DELAY = 0.35e-9
+EDGE = 0.2e-9
+
+
+def balance_sources(inputs, codes, vdd, vcm):
+    """Input and decision sources of the balance run, one frame a code.
+
+    Bit g + 1 of a frame's code pulls group g's P plate down when set and up
+    when clear, from R(11 - g) to the next R0, as the sequencer does.
+    """
+    if len(inputs) != len(codes):
+        raise ValueError("one input for each code")
+    lines = []
+    for name, sign in (("inp", 1), ("inn", -1)):
+        points = [f"0 {vcm + sign * inputs[0] / 2:.6g}"]
+        for frame in range(1, len(inputs)):
+            change = FIRST_EDGE - 6 * CLOCK + frame * FRAME
+            points.append(f"{change:.6g} {vcm + sign * inputs[frame - 1] / 2:.6g}")
+            points.append(f"{change + 10e-9:.6g} {vcm + sign * inputs[frame] / 2:.6g}")
+        lines.append(f"V{name} {name}_source 0 pwl(" + " ".join(points) + ")")
+    for group in range(model.GROUPS):
+        for name, level in (("dn", 1), ("up", 0)):
+            points = ["0 0"]
+            for frame, code in enumerate(codes):
+                if (code >> (group + 1)) & 1 != level:
+                    continue
+                start = FIRST_EDGE + frame * FRAME + (11 - group) * CLOCK + DQ_DELAY
+                stop = FIRST_EDGE + (frame + 1) * FRAME + DQ_DELAY
+                points += [f"{start:.6g} 0", f"{start + EDGE:.6g} {vdd:.6g}",
+                           f"{stop:.6g} {vdd:.6g}", f"{stop + EDGE:.6g} 0"]
+            lines.append(f"V{name}{group} {name}{group} 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def balanced_values(data, codes, dac):
+    """Sampled value that each frame's conversion balances, in the model's own steps.
+
+    The residue before the last decision is what the top plates hold once every
+    group has moved, so the input that the model must take to end there is that
+    residue less the model's own moves for the code.
+    """
+    final = residues(data, len(codes))[:, -1]
+    unit = np.abs(dac[0]).mean()
+    if np.any(np.abs(final) > 2 * unit):
+        raise waves.WaveformError(f"residues {final} did not balance within two unit steps")
+    return final - np.array([model.code_moves(code, dac) for code in codes])
+
+
+def run_balance(inputs, codes, vcm, vdd):
+    """Record of the balance run, each frame holding an input and forced to its code."""
+    spice.run("benches/model_balance.sp", "balance", {"frames": len(codes)},
+              sources=balance_sources(inputs, codes, vdd, vcm))
+    return waves.load_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "balance.txt"))
+
+
 # the sampling run's sine and frames
 SINE_AMPLITUDE = 1.0998
 SINE_CYCLES = 15

@@ -56,24 +56,29 @@ def inline(path, root):
     return "\n".join(lines)
 
 
-def compose(deck, header, netlist, root, parameters=None):
-    """The deck's title, then the corner's header and cells, then the deck's body."""
+def compose(deck, header, netlist, root, parameters=None, sources=()):
+    """The deck's title, then the corner's header and cells, then the deck's body.
+
+    PARAMETERS become .param lines and SOURCES are netlist lines that the
+    caller writes, such as stimuli that change from frame to frame.
+    """
     title, _, body = inline(deck, root).partition("\n")
     lines = [title, f".include {header}", f".include {netlist}"]
     for name, value in (parameters or {}).items():
         lines.append(f".param {name} = {value}")
+    lines.extend(sources)
     lines.append(body)
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name, parameters=None, root=None):
+def run(deck, name, parameters=None, root=None, sources=()):
     """Simulate one block deck in the run folder and return its log."""
     header, netlist, folder = environment()
     root = root or os.getcwd()
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(path, "w") as handle:
-        handle.write(compose(deck, header, netlist, root, parameters))
+        handle.write(compose(deck, header, netlist, root, parameters, sources))
     result = subprocess.run(["ngspice", "-b", path, "-o", log], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = open(log).read() if os.path.exists(log) else ""

@@ -248,6 +248,41 @@ def decision_noise(comparator, bounce):
     return float(np.hypot(comparator, bounce))
 
 
+def code_moves(code, dac):
+    """Sum of the group moves that a code's decisions make."""
+    return sum(dac[group][(code >> (group + 1)) & 1] for group in range(GROUPS))
+
+
+def centre_inputs(codes, dac, held):
+    """Inputs whose held values end each code's moves half a unit step from zero.
+
+    That is the code's centre on the model's own DAC, so a conversion forced to
+    the code ends near balance. HELD is the held value as a polynomial in the
+    input, inverted by Newton steps.
+    """
+    unit = float(np.abs(dac[0]).mean())
+    targets = np.array([(0.5 if code & 1 else -0.5) * unit - code_moves(code, dac) for code in codes])
+    inputs = targets.copy()
+    derivative = np.polynomial.polynomial.polyder(held)
+    for _ in range(8):
+        inputs -= (np.polynomial.polynomial.polyval(inputs, held) - targets) / \
+            np.polynomial.polynomial.polyval(inputs, derivative)
+    return inputs
+
+
+def bend(coefficients, span, vref):
+    """Distance of a transfer from its endpoint line at half its span each way, in LSB.
+
+    The larger of the two, at a quarter and three quarters of full scale when
+    SPAN is the full-scale input.
+    """
+    ends = np.polynomial.polynomial.polyval([-span, span], coefficients)
+    middle = np.array([-span / 2, span / 2])
+    line = ends[0] + (ends[1] - ends[0]) * (middle + span) / (2 * span)
+    found = np.polynomial.polynomial.polyval(middle, coefficients) - line
+    return float(np.max(np.abs(found)) / (vref / 512))
+
+
 # Linearity and spectrum
 
 def transition_steps(dac):

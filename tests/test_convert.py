@@ -226,9 +226,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
         waves.trace({"time": np.zeros(2)}, "v(eoc)")
 
 
-def test_deck_includes_the_nine_codes():
+def test_deck_takes_its_codes_from_the_runner():
     deck = (Path(__file__).parents[1] / "benches" / "convert.sp").read_text()
-    assert ".include benches/nine_codes.sp" in deck
+    assert not re.search(r"^\.param\s+code\d", deck, re.MULTILINE)
+    assert "nine_codes.sp" not in [line.split()[-1] for line in deck.splitlines() if line.startswith(".include")]
     assert convert.NINE_CODES == (88, 194, 300, 406, 512, 618, 724, 830, 936)
 
 

@@ -363,3 +363,77 @@ def test_corner_values_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF")
     with pytest.raises(spice.SpiceError):
         spice.corner_value("SIGNOFF_VREF")
+
+
+# Balance run
+
+def balance_waves(finals):
+    """Differential top plates that sit at each frame's final residue."""
+    time = np.linspace(0, blocks.FIRST_EDGE + len(finals) * blocks.FRAME, 20001)
+    value = np.zeros_like(time)
+    for frame, final in enumerate(finals):
+        start = blocks.FIRST_EDGE + frame * blocks.FRAME
+        value[(time >= start) & (time < start + blocks.FRAME)] = final
+    return {"time": time, "v(xanalog.topp)": value / 2, "v(xanalog.topn)": -value / 2}
+
+
+def test_balanced_value_takes_off_the_model_moves():
+    dac = model.steps(ideal_array(), VREF, VCM, 0.0)
+    codes = (700, 300)
+    finals = (0.3 * LSB, -0.2 * LSB)
+    balanced = blocks.balanced_values(balance_waves(finals), codes, dac)
+    for code, final, value in zip(codes, finals, balanced):
+        moved = sum(dac[group][(code >> (group + 1)) & 1] for group in range(model.GROUPS))
+        assert value == pytest.approx(final - moved, abs=1e-9)
+    # the balanced value of a code's centre sits half an LSB from its lower edge, on the right side
+    assert balanced[0] > 0 > balanced[1]
+    assert model.ideal_code(balanced[0], VREF) == pytest.approx(700, abs=1)
+    assert model.ideal_code(balanced[1], VREF) == pytest.approx(300, abs=1)
+
+
+def test_balance_that_never_settled_fails():
+    dac = model.steps(ideal_array(), VREF, VCM, 0.0)
+    with pytest.raises(waves.WaveformError):
+        blocks.balanced_values(balance_waves((5 * LSB,)), (512,), dac)
+
+
+def test_balance_sources_follow_each_code():
+    lines = blocks.balance_sources([0.5, -0.5], [0b1000000000, 0b0000000010], 1.8, 0.6)
+    sources = {line.split()[0]: line for line in lines}
+    assert set(sources) == {"Vinp", "Vinn"} | {f"V{kind}{group}" for kind in ("up", "dn") for group in range(9)}
+
+    def pulses(name):
+        values = [float(value) for value in sources[name].split("pwl(")[1].rstrip(")").split()]
+        times, levels = values[0::2], values[1::2]
+        assert times == sorted(times)
+        return [time for time, level, before in zip(times[1:], levels[1:], levels) if level > before]
+
+    # group 8 falls in frame 0 and rises in frame 1, group 0 the other way round
+    assert len(pulses("Vdn8")) == 1 and pulses("Vdn8")[0] < blocks.FRAME
+    assert len(pulses("Vup8")) == 1 and pulses("Vup8")[0] > blocks.FRAME
+    assert len(pulses("Vdn0")) == 1 and pulses("Vdn0")[0] > blocks.FRAME
+    assert pulses("Vdn8")[0] < pulses("Vup0")[0]
+    assert "0.85" in sources["Vinp"].split()[4] and "0.35" in sources["Vinn"].split()[4]
+
+
+def test_balance_sources_need_an_input_for_each_code():
+    with pytest.raises(ValueError):
+        blocks.balance_sources([0.5], [512, 513], 1.8, 0.6)
+
+
+def test_bend_of_known_transfers():
+    span = 1.2
+    assert model.bend([0.0, 1.0], span, VREF) == pytest.approx(0.0, abs=1e-12)
+    assert model.bend([0.0, 1.0, 0.0, 0.01], span, VREF) == pytest.approx(3 * 0.01 * span ** 3 / 8 / LSB)
+    assert model.bend([0.0, 1.0, 0.0, -0.01], span, VREF) == pytest.approx(3 * 0.01 * span ** 3 / 8 / LSB)
+    assert model.bend([0.0, 1.0, 0.002], span, VREF) == pytest.approx(3 * 0.002 * span ** 2 / 4 / LSB)
+
+
+def test_centre_inputs_convert_to_their_codes():
+    dac = model.steps(ideal_array(), VREF, VCM, 0.0)
+    codes = (3, 300, 511, 512, 701, 1020)
+    for held in ([0.0, 1.0], [0.001, 1.01, 0.0, 0.003]):
+        inputs = model.centre_inputs(codes, dac, held)
+        found, resolved = model.convert(model.sampled_value(held, inputs), dac, 0.0)
+        assert list(found) == list(codes)
+        assert resolved == pytest.approx(codes, abs=1e-6)
