@@ -3,7 +3,9 @@ Design review
 
 The design review of the plan found ten faults (R1 to R10), and a second
 reading of the plan and the specification found three more cases (T1 to T3).
-A third round read the first cut as landed and found seven more (F1 to F7).
+A third round read the first cut as landed and found seven more (F1 to F7),
+and a fourth read the plan beyond the specification and the landed design and
+found six (G1 to G6).
 This table keeps each finding with its failing case, its severity, the fix that is
 now in the design and the test or run that covers it. Where the covering run is
 still to come, the part that will bring it is named and the item is on the
@@ -178,8 +180,8 @@ pending list.
      - minor
      - The layout aims at 0.3 LSB of systematic DNL, and the row stays at the
        specification's 0.6 LSB.
-     - cdac_weights on the extracted array prints 0.063 to 0.092 LSB. signoff
-       does not judge array_dnl yet (pending). The model bench's dnl row, the
+     - cdac_weights on the extracted array prints 0.063 to 0.092 LSB, and
+       signoff run signoff/tousar_cdac.toml judges array_dnl. The model bench's dnl row, the
        worst of 200 draws on the extracted weights, reads 0.138 to 0.165 LSB
        (model, CI of commit baf5fbb).
    * - F7
@@ -189,3 +191,70 @@ pending list.
      - make testmode-null ends with one test frame 0.6 V below T(513): TOPP
        dips to −17 to −49 mV and TOPN peaks at 1.21 to 1.22 V over the frame,
        kicks included (the record of runs).
+   * - G1
+     - With START low and CLK running, a clock tree that the flow builds on the
+       free-running clock would take about 220 fJ a cycle, so the idle logic
+       would draw about 0.69 uW against the 0.3 uW target, while the power
+       bench's synthesised netlist, which has no tree, would read about 0.16 uW.
+     - serious
+     - No tree on the free-running clock net, any tree behind the new clock
+       gate, and the idle figure taken on the extracted macro with its routed
+       logic.
+     - Open. The idle power row on the extracted macro comes with conversion
+       on request, after the macro is assembled.
+   * - G2
+     - A drawn core named tousar_core clashes with the power bench's top, and
+       readers that look for the subcircuit tousar_cdac find none in a
+       flattened core, so convert and the model would stop, or would read the
+       schematic array if the blocks were listed beside the parent.
+     - serious
+     - The core is drawn as tousar_analog without estimated wire loads, the
+       readers find the array by its nets and fail on a netlist without wiring
+       capacitance, and a signoff sim run shows how a block bench is served
+       once the parent is listed.
+     - Open. The macro's assembly brings the convert, model and power benches
+       on the extracted core and the reader's test.
+   * - G3
+     - A registered START would move frame 0 from 208 ns to 625 ns, so the
+       convert transient would end before its ninth code and the testmode
+       bench would count edges into the wrong decisions.
+     - serious
+     - START is taken by the sequencer's next-state logic and the clock gate's
+       latch without a register of its own.
+     - Open. Conversion on request brings the convert and testmode benches
+       with START tied high, and the logic bench's START cases.
+   * - G4
+     - The plan's block rows differed from the locked rows (the comparator's
+       noise row, and driver_settling read at the top plates 833 ns after the
+       return to VCM).
+     - minor
+     - Each block configuration takes its rows and definitions from its
+       locked limits file.
+     - signoff lock, and signoff run of tousar_comparator, tousar_sample and
+       tousar_driver, each including its locked file.
+   * - G5
+     - The model added the top plates' whole voltage noise with the gate on,
+       0.134 mV rms at tt, once a conversion, three times the charge that the
+       sampling edge freezes.
+     - minor
+     - The model draws the sampled charge noise, kT/Cp + kT/Cn with Cp and Cn
+       measured with the gate off (39.9 uV at tt), once a conversion, and the
+       array's bounce with the gate off (0.131 mV at tt) at each decision with
+       the comparator's noise. Both are estimates.
+     - The model's kT/C run, which prints the tracking noise, the bounce and
+       both held capacitances, and tests of the two noise equations (model
+       bench at tt, schematic blocks and extracted array).
+   * - G6
+     - The model's DC transfer, a cubic fitted to six held voltages, bent by
+       about 0.27 LSB at a quarter and three quarters of full scale where the
+       transistors bent by under 0.06 LSB, and the agreement row kept 0.08 LSB
+       of margin at ff_hot.
+     - serious
+     - A balance run forces ten frames at the centres of other codes to their
+       codes, and the model's DC transfer is fitted to what those conversions
+       balance. At tt the held voltages' fit bends by 0.73 LSB and the
+       balanced fit by 0.10 LSB, and the agreement falls from 0.286 to 0.134
+       LSB (convert bench at tt, schematic blocks and extracted array).
+     - The convert bench, which prints both bends beside the agreement row,
+       and make convert-between, nine other inputs at every corner (the record
+       of runs).

@@ -24,7 +24,15 @@ The input reaches the top plates through the sampling gate, whose held value is
 
     Vheld = p(Vin) + (dVin/dt) · q(Vin)
 
-with p and q cubics. p carries the gate's gain, offset and charge injection, and q its tracking error on a moving input. Both are fitted to the sampling run. The DC conversions of the convert bench use p alone, fitted to the six held inputs of the gain run.
+with p and q cubics. p carries the gate's gain, offset and charge injection, and q its tracking error on a moving input. Both are fitted to the sampling run, and the coherent record uses them.
+
+## DC transfer
+
+A held voltage is not quite what a conversion balances. We first fitted the DC conversions' p to the six held inputs of the gain run, and the model's code errors then bent away from the endpoint line by about 0.27 LSB at a quarter and three quarters of full scale, while the transistors' stayed within 0.06 LSB. The balance run shows why. It holds ten inputs at the centres of codes that no bench converts, each placed by the held-voltage fit, and forces each frame's decisions to its code. If the held voltage were what the conversion balances, every frame would end half a unit step from zero. At tt they end off by +0.54 LSB at code 20, −0.27 LSB at code 230, +0.26 LSB at code 793 and −0.54 LSB at code 1003, a gain term with a cubic of the opposite sign to the held voltages' own. The gain run hints at the cause: the nine groups together move the top plates by 1.1648 V from ±0.95 V, 1.1642 V from ±0.45 V and 1.1652 V from ±0.1 V, so the array's steps depend on where the top plates sit, as they would with a nonlinear capacitance on them (the comparator's input and the gate's junctions). We have not run a separate test of that cause.
+
+The DC transfer is therefore fitted to what the balance run's conversions balance: the residue before the last decision less the model's own moves for the code. The convert bench prints the distance of both fits from their endpoint line at a quarter and three quarters of full scale (model_held_bend_lsb and model_balanced_bend_lsb), 0.73 and 0.10 LSB at tt over the full-scale span, and with the balanced fit the agreement at tt fell from 0.286 to 0.134 LSB (`signoff sim signoff/tousar.toml convert --corner tt`, schematic blocks and extracted array). make convert-between converts nine other inputs (benches/between_codes.sp) at every corner and prints the same figures; its results are in the record of runs.
+
+The coherent record still uses the sampling run's held-voltage p, so the SNDR carries the held voltage's bend, which makes it pessimistic by an amount we have not measured.
 
 ## Noise
 
@@ -73,10 +81,11 @@ Every block run is a short deck in benches/, built on the corner's header and th
 | comparator noise | comparator_noise.sp | input-referred noise (estimate) |
 | kT/C | model_ktc.sp | top-plate noise with the gate on and off (estimates), and each top plate's held capacitance |
 | sampling | model_sampling.sp | the held value of a 1.1 V sine at 15/32 of fs over 32 frames |
+| balance | model_balance.sp | ten frames at the centres of other codes, decisions forced to each code, for the DC transfer (convert bench only) |
 
 ## Benches
 
-The model bench (`python3 -m model.bench`) runs the five block runs and prints the SNDR, DNL and clip margin rows with the figures behind them. The convert bench (`python3 -m runners.convert`) runs the gain and threshold runs, then the nine DC conversions on transistors, then the model's prediction of the same nine inputs, and prints code_error_delta_lsb, the largest difference between the model's and the transistors' code errors. Each code error is the resolved code less the ideal code of the applied input, so gain and offset count.
+The model bench (`python3 -m model.bench`) runs the five block runs and prints the SNDR, DNL and clip margin rows with the figures behind them. The convert bench (`python3 -m runners.convert`) runs the gain, threshold and balance runs, then the nine DC conversions on transistors, then the model's prediction of the same nine inputs, and prints code_error_delta_lsb, the largest difference between the model's and the transistors' code errors. Each code error is the resolved code less the ideal code of the applied input, so gain and offset count.
 
 ## Tests
 
