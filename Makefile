@@ -37,8 +37,9 @@ build/layout/%.gds: layout/%.py layout/kit.py
 	$(KLAYOUT_PYTHON) $< $@
 
 # the picture in doc/, redrawn only on request
-layout-picture: build/layout/tousar_cdac.gds
-	$(KLAYOUT_PYTHON) layout/plot_cdac.py $< doc/layout_cdac.png
+layout-picture: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/plot_cdac.py build/layout/tousar_cdac.gds doc/layout_cdac.png
+	$(KLAYOUT_PYTHON) layout/plot_blocks.py build/layout doc/layout_blocks.png
 
 # the datasheet's curves, redrawn only on request: the model and convert benches at
 # typical, then model/plots.py (needs matplotlib)
