@@ -2,6 +2,24 @@
 
 Each entry names the bench, the corner, the netlist and what the run printed. Runs go through `signoff sim` (or `signoff run` in CI) on one ngspice thread a run. The runs of one day shared an 8-core machine, several at a time, so wall times are longer than CPU times, and CPU times are user plus system time of the whole `signoff sim` call.
 
+## Fourth round: the drawn blocks and the model's repairs
+
+### Model's noise split and DC transfer, schematic blocks
+
+These runs are `signoff sim signoff/tousar.toml BENCH --corner CORNER` on commit a2b0fdf and the two after it, with the extracted array and the sampling gate, drivers and comparator still as schematics with estimated wire loads, before the blocks were drawn.
+
+The model bench at tt split the kT/C run's figure as the design note on the model describes: the top plates' noise with the gate on read 0.134 mV rms as before, the bounce with the gate off 0.131 mV, and each top plate's held capacitance 5,209 fF, which gives 39.9 uV of sampled charge noise. With the bounce added to the comparator's 0.218 mV at each decision (0.255 mV together) the SNDR at tt read 59.71 dB against 59.74 dB before (72 s of CPU).
+
+The convert bench with the DC transfer fitted to the balance run, against the held-voltage fit of the CI run of commit baf5fbb:
+
+| corner | agreement, balanced fit (LSB) | agreement, held fit (LSB) | held fit's bend (LSB) | balanced fit's bend (LSB) | endpoint-fit error (LSB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.134 | 0.286 | 0.730 | 0.101 | 0.231 | 481 |
+| ss_cold | 0.109 | 0.143 | 0.811 | 0.465 | 0.417 | 584 |
+| ff_hot | 0.276 | 0.416 | 0.214 | 0.590 | 0.440 | 531 |
+
+A bend is the fit's distance from its endpoint line at a quarter and three quarters of full scale. The codes were those of the CI run at every corner. The balance run took 38 s of the CPU at tt. The worst difference at ff_hot is now at the input of code 406 (model −5.04 LSB, transistors −5.31 LSB).
+
 ## Third round: the error and energy model
 
 The model (the design note on the error and energy model) runs as the model bench and inside the convert bench, on the extracted array with the other blocks as schematics. The timed CI run comes first. It includes the clock-gated logic (Logic power, below) and the flow (Flow, below). The bench runs after it are `signoff sim signoff/tousar.toml BENCH --corner CORNER` on the model branch at commit f9d0cdf, before the clock gating, three or four runs at a time on the 8-core machine.
