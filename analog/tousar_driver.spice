@@ -87,12 +87,4 @@ XVN BOT VCM_ON VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
 XVP BOT VCM_OFF VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Wire loads, estimates
-CWG_UPB G_UPB VSS 0.5f
-CWG_DN G_DN VSS 0.5f
-CWDN_B DN_B VSS 0.3f
-CWUP_ON UP_ON VSS 0.3f
-CWVCM_ON VCM_ON VSS 0.5f
-CWVCM_OFF VCM_OFF VSS 0.5f
-
 .ends tousar_driver
