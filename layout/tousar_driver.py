@@ -15,8 +15,8 @@ MCON = 0.17
 VIA1 = 0.15
 VIA2 = 0.2
 
-# Logic row: gate columns at a 0.76 um pitch, every contact 0.38 um from its
-# gate, so that a metal 1 stub beside a gate contact keeps 0.15 um of space
+# Logic row. Every diffusion contact sits 0.38 um from its gate, so that a
+# metal 1 stub passing a gate contact keeps 0.15 um of space.
 PITCH = 0.76
 END = 0.38
 BREAK = 1.32
@@ -102,13 +102,12 @@ class Driver:
         c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         c.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
-    def gate_contact(self, x, y, local=True):
+    def gate_contact(self, x, y):
         """Poly pad, contact, local interconnect and metal 1 at (x, y)."""
         self.c.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
         self.c.box("licon", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
         self.c.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        if local:
-            self.c.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+        self.c.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
         self.c.box("mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
         self.c.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
 
@@ -131,27 +130,28 @@ class Driver:
 
     def logic(self):
         c = self.c
+        # Gate columns, named after the schematic's devices
         gates = {}
         x = END + DIFF_END + 0.19
-        names = ["c3", "c2", "c1", "c4", "c5", "c6", "c7", "c8", "c9", "c10", "c11", "c12"]
+        names = ["OI", "UB", "UA", "DA", "DB", "DI", "VD", "VC", "VB", "VA", "VI", "PD"]
         for name in names:
             gates[name] = x
-            x += BREAK if name in ("c1", "c6", "c11") else PITCH
+            x += BREAK if name in ("UA", "DI", "VI") else PITCH
         self.gates = gates
         g = gates
 
         # Gate nets and widths
-        nets = {"c3": "G_UPB", "c2": "VCM_OFF", "c1": "PULL_UP", "c4": "PULL_DOWN", "c5": "VCM_OFF",
-                "c6": "DN_B", "c7": "G_DN", "c8": "UP_ON", "c9": "PULL_DOWN", "c10": "PULL_UP",
-                "c11": "VCM_ON", "c12": "G_DN"}
-        nmos_w = {"c3": 0.42, "c2": 0.84, "c1": 0.84, "c4": 0.84, "c5": 0.84, "c6": 0.42,
-                  "c7": 0.42, "c8": 0.42, "c9": 0.42, "c10": 0.42, "c11": 0.42, "c12": 1.0}
-        pmos_w = {"c3": 0.84, "c2": 0.84, "c1": 0.84, "c4": 0.84, "c5": 0.84, "c6": 0.84,
-                  "c7": 1.68, "c8": 1.68, "c9": 1.68, "c10": 1.68, "c11": 0.84}
+        nets = {"OI": "G_UPB", "UB": "VCM_OFF", "UA": "PULL_UP", "DA": "PULL_DOWN", "DB": "VCM_OFF",
+                "DI": "DN_B", "VD": "G_DN", "VC": "UP_ON", "VB": "PULL_DOWN", "VA": "PULL_UP",
+                "VI": "VCM_ON", "PD": "G_DN"}
+        nmos_w = {"OI": 0.42, "UB": 0.84, "UA": 0.84, "DA": 0.84, "DB": 0.84, "DI": 0.42,
+                  "VD": 0.42, "VC": 0.42, "VB": 0.42, "VA": 0.42, "VI": 0.42, "PD": 1.0}
+        pmos_w = {"OI": 0.84, "UB": 0.84, "UA": 0.84, "DA": 0.84, "DB": 0.84, "DI": 0.84,
+                  "VD": 1.68, "VC": 1.68, "VB": 1.68, "VA": 1.68, "VI": 0.84}
 
-        # Diffusion strips: runs of gates sharing diffusion
-        nmos_runs = [["c3", "c2", "c1"], ["c4", "c5", "c6"], ["c7", "c8", "c9", "c10", "c11"], ["c12"]]
-        pmos_runs = [["c3", "c2", "c1", "c4", "c5", "c6"], ["c7", "c8", "c9", "c10", "c11"]]
+        # Diffusion shared along each run of gates
+        nmos_runs = [["OI", "UB", "UA"], ["DA", "DB", "DI"], ["VD", "VC", "VB", "VA", "VI"], ["PD"]]
+        pmos_runs = [["OI", "UB", "UA", "DA", "DB", "DI"], ["VD", "VC", "VB", "VA", "VI"]]
         for runs, widths, top_aligned in ((nmos_runs, nmos_w, True), (pmos_runs, pmos_w, False)):
             for run in runs:
                 xs = [g[name] for name in run]
@@ -169,7 +169,7 @@ class Driver:
         for name, x in g.items():
             bottom = NMOS_TOP - nmos_w[name] - 0.13
             top = PMOS_BOTTOM + pmos_w[name] + 0.13 if name in pmos_w else track_y(nets[name])
-            if name in ("c1", "c4"):
+            if name in ("UA", "DA"):
                 bottom = 1.2
             c.box("poly", x - 0.075, bottom, x + 0.075, top)
             self.gate_contact(x, track_y(nets[name]))
@@ -178,7 +178,7 @@ class Driver:
             self.reach[nets[name]] = (min(left, x), max(right, x))
 
         # Inputs from the bottom edge onto their first gates
-        for name, net in (("c1", "PULL_UP"), ("c4", "PULL_DOWN")):
+        for name, net in (("UA", "PULL_UP"), ("DA", "PULL_DOWN")):
             x = g[name]
             self.gate_contact(x, 1.2)
             self.via1(x, 1.2)
@@ -196,19 +196,19 @@ class Driver:
             return self.licons(x, PMOS_BOTTOM + 0.06, PMOS_BOTTOM + w - 0.06)
 
         # NMOS to VSS
-        for x, w in ((between("c3", "c2"), 0.42), (between("c5", "c6"), 0.42), (g["c7"] - END, 0.42),
-                     (between("c8", "c9"), 0.42), (between("c10", "c11"), 0.42), (g["c12"] - END, 1.0)):
+        for x, w in ((between("OI", "UB"), 0.42), (between("DB", "DI"), 0.42), (g["VD"] - END, 0.42),
+                     (between("VC", "VB"), 0.42), (between("VA", "VI"), 0.42), (g["PD"] - END, 1.0)):
             low, _ = nmos_contact(x, w)
             c.box("li", x - 0.085, VSS_Y, x + 0.085, low)
 
         # PMOS to VDD
-        for x in (between("c3", "c2"), between("c1", "c4"), between("c5", "c6"), between("c10", "c11")):
+        for x in (between("OI", "UB"), between("UA", "DA"), between("DB", "DI"), between("VA", "VI")):
             _, high = pmos_contact(x, 0.84)
             c.box("li", x - 0.085, high, x + 0.085, VDD_Y)
 
         # NMOS drains up to the channel
-        for x, w, net in ((g["c1"] + END, 0.84, "G_UPB"), (g["c4"] - END, 0.84, "DN_B"),
-                          (between("c7", "c8"), 0.42, "VCM_ON"), (between("c9", "c10"), 0.42, "VCM_ON")):
+        for x, w, net in ((g["UA"] + END, 0.84, "G_UPB"), (g["DA"] - END, 0.84, "DN_B"),
+                          (between("VD", "VC"), 0.42, "VCM_ON"), (between("VB", "VA"), 0.42, "VCM_ON")):
             _, high = nmos_contact(x, w)
             self.mcon(x, high)
             self.stub(x, high, track_y(net))
@@ -216,8 +216,8 @@ class Driver:
 
         # PMOS drains down to the channel
         self.pmos_exit = {}
-        for x, w, net in ((between("c2", "c1"), 0.84, "G_UPB"), (between("c4", "c5"), 0.84, "DN_B"),
-                          (g["c7"] - END, 1.68, "VCM_ON")):
+        for x, w, net in ((between("UB", "UA"), 0.84, "G_UPB"), (between("DA", "DB"), 0.84, "DN_B"),
+                          (g["VD"] - END, 1.68, "VCM_ON")):
             low, high = pmos_contact(x, w)
             self.mcons(x, low, high)
             self.stub(x, low, track_y(net))
@@ -225,8 +225,8 @@ class Driver:
             self.pmos_exit[net] = (x, high)
 
         # Inverter outputs, NMOS and PMOS joined across the channel
-        for x, wn, net in ((g["c3"] - END, 0.42, "UP_ON"), (g["c6"] + END, 0.42, "G_DN"),
-                           (g["c11"] + END, 0.42, "VCM_OFF")):
+        for x, wn, net in ((g["OI"] - END, 0.42, "UP_ON"), (g["DI"] + END, 0.42, "G_DN"),
+                           (g["VI"] + END, 0.42, "VCM_OFF")):
             _, high = nmos_contact(x, wn)
             low, top = pmos_contact(x, 0.84)
             self.mcon(x, high)
@@ -236,7 +236,7 @@ class Driver:
             self.pmos_exit[net] = (x, top)
 
         # Pull-down output drain to BOT
-        x = g["c12"] + END
+        x = g["PD"] + END
         _, high = nmos_contact(x, 1.0)
         self.mcon(x, high)
         self.stub(x, high, 7.2)
@@ -245,7 +245,7 @@ class Driver:
 
         self.draw_tracks()
 
-        # Implants, well and rails
+        # Implants
         c.box("nsdm", 0.0, NMOS_TOP - 1.0 - 0.125, WIDTH, NMOS_TOP + 0.125)
         c.box("psdm", 0.0, PMOS_BOTTOM - 0.125, WIDTH, PMOS_BOTTOM + 1.68 + 0.125)
 
@@ -263,13 +263,13 @@ class Driver:
                 c.box("mcon", x, y - MCON / 2, x + MCON, y + MCON / 2)
                 x += 0.48
         c.pin("met1", "VSS", 0.0, VSS_Y - RAIL / 2, 0.6, VSS_Y + RAIL / 2)
+        c.pin("met1", "VDD", 0.0, VDD_Y - RAIL / 2, 0.6, VDD_Y + RAIL / 2)
 
         # The nwell band cuts the substrate in two, so the p-tap above the VCM
         # gate gets its own VSS rail, tied to the lower one on metal 4.
         for y in (VSS_Y, VSS_TOP_Y):
             self.via3(0.8, y)
         c.box("met4", 0.5, VSS_Y - 0.3, 1.1, VSS_TOP_Y + 0.3)
-        c.pin("met1", "VDD", 0.0, VDD_Y - RAIL / 2, 0.6, VDD_Y + RAIL / 2)
         c.box("nwell", 0.0, PMOS_BOTTOM - 0.18, WIDTH, 11.55)
         for name, (bottom, top) in (("VREF", VREF_RAIL), ("VCM", VCM_RAIL)):
             c.box("met3", 0.0, bottom, WIDTH, top)
@@ -278,92 +278,91 @@ class Driver:
     # Output devices
 
     def outputs(self):
-        # drawn for a first gate at 0.68 um, moved with the logic row
-        shift = self.gates["c3"] - 0.68
-        plain = self.c
-        c = self.c = Canvas(plain.layout, plain.cell, dx=shift)
+        c = self.c
+        gate_up, _ = self.pmos_exit["G_UPB"]
+        gate_on, _ = self.pmos_exit["VCM_ON"]
+        gate_off, _ = self.pmos_exit["VCM_OFF"]
 
-        # Pull-up to VREF: two 5 um fingers, sources outside, drain between
-        left, right = 2.3, 7.3
+        # Pull-up to VREF, two 5 um fingers around one drain
+        left = gate_up + 0.48
+        right = left + 5.0
         c.box("diff", left, 9.7, right, 11.33)
         for bottom in (10.0, 10.68):
-            c.box("poly", 1.62, bottom, right + 0.13, bottom + 0.35)
-        c.box("poly", 1.62, 10.0, 2.02, 11.03)
-        for y in (10.175, 10.855):
-            c.box("licon", 1.82 - LICON / 2, y - LICON / 2, 1.82 + LICON / 2, y + LICON / 2)
-        c.box("npc", 1.635, 9.99, 2.005, 11.04)
-        c.box("li", 1.735, 10.01, 1.905, 11.02)
+            c.box("poly", gate_up - 0.2, bottom, right + 0.13, bottom + 0.35)
+        self.finger_bar(gate_up, 10.0, 11.03, (10.175, 10.855))
         self.row_licons(left + 0.05, right - 0.05, 9.845)
         self.row_licons(left + 0.05, right - 0.05, 10.515)
         self.row_licons(left + 0.05, right - 0.05, 11.185)
-        c.box("mcon", 1.82 - MCON / 2, 10.175 - MCON / 2, 1.82 + MCON / 2, 10.175 + MCON / 2)
-        c.box("met1", 1.69, 10.005, 1.95, 10.345)
-        self.via1(1.82, 10.175)
-        x, y = self.pmos_exit["G_UPB"]
-        x -= shift
-        self.via1(x, y)
-        c.box("met2", x - 0.13, y, x + 0.13, 10.175)
-        for x in (2.8, 3.8, 4.8, 6.8):
+        self.rise(self.pmos_exit["G_UPB"], 10.175)
+        for x in (left + 0.5, left + 1.5, left + 2.5, left + 4.5):
             self.via2(x, 9.845)
             self.via2(x, 11.185)
+        pull_up_left = left
 
-        # VCM gate PMOS, drain on the pull-up's drain row
-        left, right = 8.3, 9.3
+        # VCM gate PMOS, its drain on the pull-up's drain row
+        right = gate_off - 0.48
+        left = right - 1.0
         c.box("diff", left, 10.35, right, 11.33)
-        c.box("poly", left - 0.13, 10.68, 9.915, 11.03)
-        c.box("licon", 9.695, 10.77, 9.865, 10.94)
-        c.box("npc", 9.595, 10.67, 9.965, 11.04)
-        c.box("li", 9.695, 10.685, 9.865, 11.025)
-        self.mcon(9.78, 10.855)
-        self.via1(9.78, 10.855)
-        x, y = self.pmos_exit["VCM_OFF"]
-        x -= shift
-        self.via1(x, y)
-        c.box("met2", x - 0.13, y, x + 0.13, 10.855)
+        c.box("poly", left - 0.13, 10.68, gate_off + 0.135, 11.03)
+        c.box("licon", gate_off - LICON / 2, 10.77, gate_off + LICON / 2, 10.94)
+        c.box("npc", gate_off - 0.185, 10.67, gate_off + 0.185, 11.04)
+        c.box("li", gate_off - 0.085, 10.685, gate_off + 0.085, 11.025)
+        self.mcon(gate_off, 10.855)
+        self.rise(self.pmos_exit["VCM_OFF"], 10.855)
         self.row_licons(left + 0.05, right - 0.05, 10.515)
         self.row_licons(left + 0.05, right - 0.05, 11.185)
-        c.box("met1", 2.3, 10.385, 9.25, 10.645)
-        c.box("psdm", -shift, 9.575, WIDTH - shift, 11.455)
+        c.box("met1", pull_up_left, 10.385, right - 0.05, 10.645)
+        c.box("psdm", 0.0, 9.575, WIDTH, 11.455)
+        vcm_pmos_left = left
 
-        # VCM gate NMOS: two 4 um fingers, sources outside, drain between
-        left, right = 6.6, 10.6
+        # VCM gate NMOS, two 4 um fingers around one drain
+        left = gate_on + 0.62
+        right = left + 4.0
         c.box("diff", left, 11.95, right, 13.18)
         for bottom in (12.25, 12.73):
-            c.box("poly", 5.78, bottom, right + 0.13, bottom + 0.15)
-        c.box("poly", 5.78, 12.16, 6.18, 12.97)
-        for y in (12.325, 12.805):
-            c.box("licon", 5.98 - LICON / 2, y - LICON / 2, 5.98 + LICON / 2, y + LICON / 2)
-        c.box("npc", 5.795, 12.14, 6.165, 12.99)
-        c.box("li", 5.895, 12.16, 6.065, 12.97)
-        c.box("mcon", 5.98 - MCON / 2, 12.325 - MCON / 2, 5.98 + MCON / 2, 12.325 + MCON / 2)
-        c.box("met1", 5.85, 12.155, 6.11, 12.495)
-        self.via1(5.98, 12.325)
-        x, y = self.pmos_exit["VCM_ON"]
-        x -= shift
-        self.via1(x, y)
-        c.box("met2", x - 0.13, y, x + 0.13, 12.325)
+            c.box("poly", gate_on - 0.2, bottom, right + 0.13, bottom + 0.15)
+        self.finger_bar(gate_on, 12.16, 12.97, (12.325, 12.805))
+        self.rise(self.pmos_exit["VCM_ON"], 12.325)
         self.row_licons(left + 0.05, right - 0.05, 12.095)
         self.row_licons(left + 0.05, right - 0.05, 12.565)
         self.row_licons(left + 0.05, right - 0.05, 13.035)
-        c.box("met1", 8.0, 12.435, self.bot_x - shift + 0.13, 12.695)
-        self.via1(self.bot_x - shift, 12.565)
-        for x in (7.0, 8.0, 9.0, 10.0):
+        c.box("met1", left + 1.4, 12.435, self.bot_x + 0.13, 12.695)
+        self.via1(self.bot_x, 12.565)
+        for x in (left + 0.4, left + 1.4, left + 2.4, left + 3.4):
             self.via2(x, 12.095)
             self.via2(x, 13.035)
-        c.box("nsdm", -shift, 11.825, WIDTH - shift, 13.305)
-        c.box("lvtn", 1.4, 9.6, 10.95, 13.1)
+        c.box("nsdm", 0.0, 11.825, WIDTH, 13.305)
+        c.box("lvtn", gate_up - 0.42, 9.6, right + 0.35, 13.1)
 
         # VCM gate PMOS source up to the NMOS source
-        c.box("met1", 8.9, 11.055, 9.15, 12.225)
+        c.box("met1", vcm_pmos_left + 0.6, 11.055, vcm_pmos_left + 0.85, 12.225)
 
-        # BOT: the pull-down's drain up to the top edge, with a branch to the upper drains
-        x = self.bot_x - shift
+        # BOT from the pull-down's drain to the top edge, with a branch to the upper drains
+        x = self.bot_x
+        branch = vcm_pmos_left + 0.23
         c.box("met2", x - 0.13, 7.2, x + 0.13, HEIGHT)
-        c.box("met2", 8.4, 11.47, x + 0.13, 11.73)
-        c.box("met2", 8.4, 10.515, 8.66, 11.73)
-        self.via1(8.53, 10.515)
+        c.box("met2", branch - 0.13, 11.47, x + 0.13, 11.73)
+        c.box("met2", branch - 0.13, 10.515, branch + 0.13, 11.73)
+        self.via1(branch, 10.515)
         c.pin("met2", "BOT", x - 0.13, HEIGHT - 0.4, x + 0.13, HEIGHT)
-        self.c = plain
+
+    def finger_bar(self, x, bottom, top, contacts):
+        """Poly bar joining two fingers, with a contact on each and metal 1 on the first."""
+        c = self.c
+        c.box("poly", x - 0.2, bottom, x + 0.2, top)
+        for y in contacts:
+            c.box("licon", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
+        c.box("npc", x - 0.185, contacts[0] - 0.185, x + 0.185, contacts[-1] + 0.185)
+        c.box("li", x - 0.085, contacts[0] - 0.165, x + 0.085, contacts[-1] + 0.165)
+        c.box("mcon", x - MCON / 2, contacts[0] - MCON / 2, x + MCON / 2, contacts[0] + MCON / 2)
+        c.box("met1", x - 0.13, contacts[0] - 0.17, x + 0.13, contacts[0] + 0.17)
+
+    def rise(self, start, y):
+        """Metal 2 from a PMOS drain in the logic row up to a gate contact at y."""
+        x, bottom = start
+        self.via1(x, bottom)
+        self.c.box("met2", x - 0.13, bottom, x + 0.13, y)
+        self.via1(x, y)
 
 
 def build(output):

@@ -1,0 +1,64 @@
+# Bottom-plate driver layout
+
+The bottom-plate driver tousar_driver is drawn by layout/tousar_driver.py with klayout.db, and `make layout` writes build/layout/tousar_driver.gds. One cell serves all 18 drivers, so every group and side sees the same driver. The cell is 11.4 um wide and 14.3 um tall (163 um²), and 18 copies in a row take 205 um under the array's 260 um.
+
+The circuit, its sizes and its timing are described in the design note on the sampling network (Sampling gate, capacitor array and bottom-plate drivers, section Bottom-plate driver). In short, two NAND gates with inverters make the pull-up and pull-down gate drives, a four-input NOR with an inverter makes the VCM gate's drive, and the feedback through UP_ON, G_DN and VCM_OFF gives break before make. The schematic has lost its estimated wire loads, because LVS fails any ideal element, and the extraction now carries them.
+
+## Floorplan
+
+The cell is a stack of horizontal bands. Rails run through the cell from edge to edge, so abutted copies join them.
+
+| band, from the bottom (um) | content |
+|---|---|
+| 0.26 to 0.74 | VSS rail, metal 1 over a p-tap |
+| 1.0 to 2.4 | PULL_UP and PULL_DOWN gate contacts, then the logic's NMOS and the 1 um pull-down |
+| 2.6 to 6.6 | routing channel, eight metal 2 tracks |
+| 6.8 to 8.5 | the logic's PMOS |
+| 8.8 to 9.3 | VDD rail, metal 1 over an n-tap |
+| 9.6 to 11.4 | VREF rail on metal 3, over the pull-up (two 5 um fingers) and the VCM gate's PMOS |
+| 11.9 to 13.2 | VCM rail on metal 3, over the VCM gate's NMOS (two 4 um fingers) |
+| 13.6 to 14.1 | a second VSS rail over a p-tap |
+
+The logic is one row of twelve poly columns, each gating an NMOS below the channel and a PMOS above it, as in a standard cell. Neighbouring devices share their diffusion wherever the nets allow, so the series stacks of the NANDs and the NOR need no contacts inside. Every contact sits 0.38 um from its gate, so a metal 1 stub can pass a gate contact with 0.15 um to spare. Each gate contact sits on its net's track in the channel, and the stubs from the diffusions reach the tracks on metal 1. The pull-down shares the logic row at its right end. Its drain climbs on metal 1 and then metal 2 at the cell's right side, past the end of every track, and joins the drains of the pull-up and the VCM gate on its way to the top edge.
+
+The pull-up's gate drive, VCM_ON and VCM_OFF leave the logic upward on metal 2 from their PMOS drains, so they cross no track. The output devices have their fingers along the cell, and each gate drive arrives at the poly bar that joins its fingers.
+
+The n-well runs across the whole cell, from the logic's PMOS to the pull-up, and so cuts the substrate under the VCM gate's NMOS off from the lower p-tap inside the cell. Magic's latch-up rule asks for a p-tap within 15 um in that region, so a second p-tap with its own VSS rail sits above the NMOS. A metal 4 strap at the cell's left side ties that rail to the lower one, so the cell needs no outside joint.
+
+| port | label | edge |
+|---|---|---|
+| PULL_UP, PULL_DOWN | metal 2 | bottom, toward the logic |
+| BOT | metal 2 | top, toward the array's buses |
+| VSS, VDD | metal 1 rails | left and right |
+| VREF, VCM | metal 3 rails | left and right |
+
+## Checks and extraction
+
+`signoff run signoff/tousar_driver.toml` on commit 8096e0a found no DRC error in Magic's full rules or the kit's KLayout deck, and LVS matched 26 devices and 7 ports. Magic extracts each 5 um or 4 um finger as a device of its own, and netgen merges each pair into the schematic's nf = 2 device. The extraction carries 38.4 fF of wiring capacitance. Magic's extraction of the cell took 0.35 s of CPU and its DRC 1.1 s. A scratch row of three abutted copies also passed both DRC decks (`signoff run --only drc`). tests/test_driver_layout.py checks the width, the ports, the rails and the spacing that abutted copies keep across their common edge.
+
+## Settling on the extracted array
+
+The driver_settling bench (benches/driver_settling.sp) has all 18 extracted drivers on the extracted array, with VREF through 50 ohm and VCM through 200 ohm. A kit NMOS on each top plate holds it at VCM until 200 ns and then opens, so the top plates float as in a conversion. Group 8's P select then moves its plate from VCM to VREF, back to VCM, to VSS and back to VCM, one move every 1.3 us, with 0.1 ns select edges. The other 17 drivers hold their plates at VCM.
+
+The error is the distance of the differential top-plate voltage from its settled value, 208 ns after a move to VREF or VSS and 833 ns after each return to VCM. The settled value is read 1.3 us after the move, just before the next one. One LSB is group 8's settled step to VREF over 256. Only the P side moves, so this LSB is half the converter's, and each error here is twice what it would be in the converter's LSB. error_lsb is the worst of the four reads.
+
+`signoff run signoff/tousar_driver.toml` on commit 8096e0a:
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| error_lsb (LSB) | 2.0e-12 | 8.6e-5 | 8.6e-5 | 0.1 |
+| 1 LSB (mV) | 1.162 | 1.163 | 1.160 | |
+| step to VSS (LSB) | −255.999 | −255.999 | −255.998 | |
+| error 10 ns after the move to VREF (LSB) | 0.011 | 2.20 | 0.18 | |
+| error 10 ns after the move to VSS (LSB) | 0.033 | 1.80 | 0.16 | |
+| transient CPU (s) | 18.1 | 20.7 | 20.2 | |
+
+By 50 ns every move has settled to the 0.1 uV that is left at 208 ns, so the figure is at the simulator's resolution. A run at ss_cold with reltol = 1e-4 gave the same 8.6e-5 LSB at 50 ns and 208 ns, and 2.12 LSB at 10 ns. The whole run, with extraction and DRC of both cells, took 73 s of CPU.
+
+## The crossings bench on the extracted driver
+
+benches/dac_settling.sp runs unchanged with the extracted driver, because it probes no net inside the driver. With a scratch copy of benches/characterise.toml that lists the driver's layout, `signoff sim` of dac_settling at tt gave 1 LSB = 2.278 mV, a group 8 error of 0.0014 LSB and a group 0 error of 0.0010 LSB at 208 ns, and 49.2 fF for the driver's share of a group's bottom plate. The schematic gave 41.9 fF, and the extra 7 fF is the drawn driver's wiring and drain junctions. The run took 77 s of CPU.
+
+## Not run
+
+The converter benches (convert, testmode, power, model) have not been run with the extracted driver, and dac_settling ran on it at tt only.
