@@ -20,14 +20,15 @@ Rvref vref_source vref 50
 Vvcm vcm_source 0 {vcm}
 Rvcm vcm_source vcm 200
 
-* selects with a flip-flop's edges
+* selects with 0.1 ns edges, as fast as a kit flip-flop's
 Vup up 0 pwl(0 0 {t1} 0 {t1 + tedge} {vdd} {t2} {vdd} {t2 + tedge} 0)
 Vdn dn 0 pwl(0 0 {t3} 0 {t3 + tedge} {vdd} {t4} {vdd} {t4 + tedge} 0)
 Vlow low 0 0
 
 * Top plates reset to VCM until 200 ns by a kit switch, then left floating as
-* in a conversion. A standard-Vt switch of 0.5 um length keeps its leakage at
-* ff_hot well under the figure.
+* in a conversion. The switch is a standard-Vt NMOS of 0.5 um length, so that
+* its leakage hardly moves the floating plates at ff_hot (return_offset_lsb
+* below shows how little).
 Vreset reset 0 pwl(0 {vdd} 200n {vdd} {200n + tedge} 0)
 Xresetp topp reset vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
