@@ -34,7 +34,7 @@ The n-well runs across the whole cell, from the logic's PMOS to the pull-up, and
 
 ## Checks and extraction
 
-`signoff run signoff/tousar_driver.toml` on commit 8096e0a found no DRC error in Magic's full rules or the kit's KLayout deck, and LVS matched 26 devices and 7 ports. Magic extracts each 5 um or 4 um finger as a device of its own, and netgen merges each pair into the schematic's nf = 2 device. The extraction carries 38.4 fF of wiring capacitance. Magic's extraction of the cell took 0.35 s of CPU and its DRC 1.1 s. A scratch row of three abutted copies also passed both DRC decks (`signoff run --only drc`). tests/test_driver_layout.py checks the width, the ports, the rails and the spacing that abutted copies keep across their common edge.
+`signoff run signoff/tousar_driver.toml` on commit 21eab13 found no DRC error in Magic's full rules or the kit's KLayout deck, and LVS matched 26 devices and 7 ports. Magic extracts each 5 um or 4 um finger as a device of its own, and netgen merges each pair into the schematic's nf = 2 device. The extraction carries 38.4 fF of wiring capacitance. Rerunning signoff's own Magic scripts under `time`, the extraction of the cell took 0.35 s of CPU and Magic's DRC 1.1 s. A scratch row of three abutted copies also passed both DRC decks (`signoff run --only drc`). tests/test_driver_layout.py checks the width, the ports, the rails and the spacing that abutted copies keep across their common edge.
 
 ## Settling on the extracted array
 
@@ -42,7 +42,7 @@ The driver_settling bench (benches/driver_settling.sp) has all 18 extracted driv
 
 The error is the distance of the differential top-plate voltage from its settled value, 208 ns after a move to VREF or VSS and 833 ns after each return to VCM. The settled value is read 1.3 us after the move, just before the next one. One LSB is group 8's settled step to VREF over 256. Only the P side moves, so this LSB is half the converter's, and each error here is twice what it would be in the converter's LSB. error_lsb is the worst of the four reads.
 
-`signoff run signoff/tousar_driver.toml` on commit 8096e0a:
+`signoff run signoff/tousar_driver.toml` on commit 21eab13:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -51,14 +51,27 @@ The error is the distance of the differential top-plate voltage from its settled
 | step to VSS (LSB) | −255.999 | −255.999 | −255.998 | |
 | error 10 ns after the move to VREF (LSB) | 0.011 | 2.20 | 0.18 | |
 | error 10 ns after the move to VSS (LSB) | 0.033 | 1.80 | 0.16 | |
-| transient CPU (s) | 18.1 | 20.7 | 20.2 | |
+| transient CPU (s) | 22.8 | 26.2 | 26.5 | |
 
-By 50 ns every move has settled to the 0.1 uV that is left at 208 ns, so the figure is at the simulator's resolution. A run at ss_cold with reltol = 1e-4 gave the same 8.6e-5 LSB at 50 ns and 208 ns, and 2.12 LSB at 10 ns. The whole run, with extraction and DRC of both cells, took 73 s of CPU.
+By 50 ns every move has settled to the 0.1 uV that is left at 208 ns, so the figure is at the simulator's resolution. A run at ss_cold with reltol = 1e-4 gave the same 8.6e-5 LSB at 50 ns and 208 ns, and 2.12 LSB at 10 ns. The whole run, with extraction and DRC of both cells, took 88 s of CPU. Other simulations shared the machine, and the same run on commit 8096e0a, with the same figures, took 18 to 21 s of transient CPU a corner and 73 s in all.
 
-## The crossings bench on the extracted driver
+## Characterisation benches on the extracted driver
 
-benches/dac_settling.sp runs unchanged with the extracted driver, because it probes no net inside the driver. With a scratch copy of benches/characterise.toml that lists the driver's layout, `signoff sim` of dac_settling at tt gave 1 LSB = 2.278 mV, a group 8 error of 0.0014 LSB and a group 0 error of 0.0010 LSB at 208 ns, and 49.2 fF for the driver's share of a group's bottom plate. The schematic gave 41.9 fF, and the extra 7 fF is the drawn driver's wiring and drain junctions. The run took 77 s of CPU.
+benches/dac_settling.sp runs unchanged with the extracted driver, because it probes no net inside the driver. We ran it with `signoff sim` on a scratch copy of benches/characterise.toml that lists the driver's layout, at tt on commit 8096e0a and at ss_cold on commit 21eab13, which draw the same driver. The schematic column is from the design note on the sampling network.
+
+| figure | tt, extracted | ss_cold, extracted | tt, schematic | ss_cold, schematic |
+|---|---|---|---|---|
+| 1 LSB (mV) | 2.278 | 2.287 | 2.272 | 2.283 |
+| group 8 error 20 ns after the edge (LSB) | 0.0018 | 0.050 | 0.001 | 0.026 |
+| group 8 error at 208 ns (LSB) | 0.0014 | 0.0010 | 0.0007 | 0.0030 |
+| group 0 error at 208 ns (LSB) | 0.0010 | 0.0002 | 0.00004 | 0.0011 |
+| driver's own bottom-plate capacitance (fF) | 49.2 | 39.9 | 41.9 | 32.9 |
+| CPU (s) | 77 | 80 | | |
+
+The errors at 208 ns are at the simulator's tolerance either way. The drawn driver adds 7 fF to each group's bottom plate, its wiring and drain junctions, and the power bench's closed form takes the driver's share from its own run.
+
+The same scratch copy ran switch_resistance at ss_cold and kickback at tt on commit f2d81cb. The worst sampling time constant was 4.882 ns with a spread of 3.164 ns, against 4.884 and 3.172 ns with the schematic driver on the same commit, so the drawn VCM gate costs the sampling network nothing. Both are above the 4.62 and 2.99 ns in the design note on the sampling network, which were measured on commit 637a70a (the record of runs). kickback moved the comparator's threshold by −0.006 mV between every group at VCM and every group switched.
 
 ## Not run
 
-The converter benches (convert, testmode, power, model) have not been run with the extracted driver, and dac_settling ran on it at tt only.
+The converter benches (convert, testmode, power, model) have not been run with the extracted driver. dac_settling ran on it at tt and ss_cold only, and no bench ran at the crossings of benches/crossings.toml.
