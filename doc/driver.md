@@ -19,18 +19,18 @@ The cell is a stack of horizontal bands. Rails run through the cell from edge to
 | 11.9 to 13.2 | VCM rail on metal 3, over the VCM gate's NMOS (two 4 um fingers) |
 | 13.6 to 14.1 | a second VSS rail over a p-tap |
 
-The logic is one row of twelve poly columns, each gating an NMOS below the channel and a PMOS above it, as in a standard cell. Neighbouring devices share their diffusion wherever the nets allow, so the series stacks of the NANDs and the NOR need no contacts inside. Every contact sits 0.38 um from its gate, so a metal 1 stub can pass a gate contact with 0.15 um to spare. Each gate contact sits on its net's track in the channel, and the stubs from the diffusions reach the tracks on metal 1. The pull-down shares the logic row at its right end. Its drain climbs on metal 1 and then metal 2 at the cell's right side, past the end of every track, and joins the drains of the pull-up and the VCM gate on its way to the top edge.
+The logic is one row of twelve poly columns, each gating an NMOS below the channel and a PMOS above it, as in a standard cell. Neighbouring devices share their diffusion wherever the nets allow, so the series stacks of the NANDs and the NOR need no contacts inside. Every diffusion contact is centred 0.38 um from its gate, so a metal 1 stub can pass a gate contact with 0.15 um to spare. Each gate contact sits on its net's track in the channel, and the stubs from the diffusions reach the tracks on metal 1. The pull-down shares the logic row at its right end. Its drain climbs on metal 1 and then metal 2 at the cell's right side, past the end of every track, and joins the drains of the pull-up and the VCM gate on its way to the top edge.
 
 The pull-up's gate drive, VCM_ON and VCM_OFF leave the logic upward on metal 2 from their PMOS drains, so they cross no track. The output devices have their fingers along the cell, and each gate drive arrives at the poly bar that joins its fingers.
 
 The n-well runs across the whole cell, from the logic's PMOS to the pull-up, and so cuts the substrate under the VCM gate's NMOS off from the lower p-tap inside the cell. Magic's latch-up rule asks for a p-tap within 15 um in that region, so a second p-tap with its own VSS rail sits above the NMOS. A metal 4 strap at the cell's left side ties that rail to the lower one, so the cell needs no outside joint.
 
-| port | label | edge |
+| port | layer | where |
 |---|---|---|
-| PULL_UP, PULL_DOWN | metal 2 | bottom, toward the logic |
-| BOT | metal 2 | top, toward the array's buses |
-| VSS, VDD | metal 1 rails | left and right |
-| VREF, VCM | metal 3 rails | left and right |
+| PULL_UP, PULL_DOWN | metal 2 | bottom edge, toward the logic |
+| BOT | metal 2 | top edge, toward the array's buses |
+| VSS, VDD | metal 1 | rails through both sides, labelled at the left |
+| VREF, VCM | metal 3 | rails through both sides, labelled at the left |
 
 ## Checks and extraction
 
