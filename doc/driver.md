@@ -72,6 +72,23 @@ The errors at 208 ns are at the simulator's tolerance either way. The drawn driv
 
 The same scratch copy ran switch_resistance at ss_cold and kickback at tt on commit f2d81cb. The worst sampling time constant was 4.882 ns with a spread of 3.164 ns, against 4.884 and 3.172 ns with the schematic driver on the same commit, so the drawn VCM gate costs the sampling network nothing. Both are above the 4.62 and 2.99 ns in the design note on the sampling network, which were measured on commit 637a70a (the record of runs). kickback moved the comparator's threshold by −0.006 mV between every group at VCM and every group switched.
 
+## The converter on the extracted driver
+
+With a scratch copy of signoff/tousar.toml that gives the driver its layout key, `signoff sim` ran convert and model at tt on commit c45ac0e and power at tt on commit 3142196, which differ only in this note. The record of runs gives the figures with the schematic driver on commit baf5fbb.
+
+| figure | extracted driver | schematic driver, baf5fbb | limit |
+|---|---|---|---|
+| codes | 72 182 292 402 512 622 732 842 952 | 72 182 292 402 512 622 732 842 952 | |
+| dc_endpoint_error (LSB) | 0.236 | 0.231 | 1 |
+| model_agreement (LSB) | 0.225 | 0.286 | 0.5 |
+| sndr (dB) | 59.78 | 59.74 | 56 |
+| dnl, worst of 200 draws (LSB) | 0.150 | 0.150 | 0.6 |
+| total_power (uW) | 6.287 | 6.065 | 10 |
+| vref_energy (%) | 5.19 | 4.88 | 15 |
+| CPU (s) | 634 (convert), 75 (model), 879 (power) | | |
+
+The codes, linearity and SNDR do not move. Power does. On commit 3142196 the power bench with the schematic driver gave 6.044 uW in all and 1.539 uW from VDD, against 6.287 and 1.735 uW with the extracted driver. A scratch run of one driver at tt shows why: each select pulse draws 114 fC from VDD with the extracted driver (UP) against 81 fC with the schematic, and 85 fC against 54 fC for DN. The nets inside the driver that switch with each pulse (G_UPB or DN_B and G_DN, UP_ON, VCM_ON, VCM_OFF) carry 2.1 to 4.7 fF of wiring each, where the schematic's estimates were 0.3 to 0.5 fF. At 18 pulses a conversion this is the 0.2 uW. The total stays well under the 10 uW row, and the 6 uW stretch, which the logic already missed, is now missed by 0.29 uW.
+
 ## Not run
 
-The converter benches (convert, testmode, power, model) have not been run with the extracted driver. dac_settling ran on it at tt and ss_cold only, and no bench ran at the crossings of benches/crossings.toml.
+testmode has not been run with the extracted driver, and convert, model and power ran at tt only. dac_settling ran on it at tt and ss_cold only, and no bench ran at the crossings of benches/crossings.toml.
