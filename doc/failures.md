@@ -97,3 +97,15 @@ On the clock-gated logic the flow bench printed positive slacks from timing repo
 
 ## Three clock buffers for two flip-flops
 CTS puts at least a root and two leaf buffers on every gated clock with two sinks, so once each UP and DN group had its own clock gate the tree grew by 27 buffers, and `make flow-power` put the clock network at 3.27 uW against 1.99 uW before. The flow now tells CTS to skip any clock gate output with two sinks or fewer, and each group's gate drives its flip-flops directly. The estimate fell to 2.50 uW, and the rest of the rise is the nine gates themselves, which see every CLK edge.
+
+## Model's kT/C noise of mixed kinds
+The model added the top plates' whole noise with the gate on (0.134 mV rms at tt) once a conversion. With the bottom plates held through the drivers' switches that is kT over the plate's parasitics, three times the charge that the sampling edge freezes. The kT/C run now measures the bounce with the gate off and each plate's held capacitance, and the model draws kT/Cp + kT/Cn once a conversion and the bounce at each decision.
+
+## Model's DC transfer bent where the transistors did not
+A cubic fitted to six held voltages bent by 0.73 LSB from its endpoint line at a quarter of full scale at tt, while the transistors bent by a few hundredths. A held voltage is not what a conversion balances, because the array's steps depend on where the top plates sit. The DC transfer is now fitted to ten conversions forced to their codes (the balance run), and the agreement at ff_hot fell from 0.416 to 0.276 LSB.
+
+## Driver layout's first checks
+The first drawing of the driver failed DRC and LVS. Two metal 1 pads on one source, joined by a narrower stub, left a 0.05 um notch, every diffusion contact of a row had a metal 1 contact 0.17 um from the next against 0.19 um, the VCM gate's drain row stopped 0.055 um short of BOT, and the n-well reached the cell's sides, cutting the VCM gate's NMOS off from the only p-tap (Magic's LU.2). Pads are now joined at full width, every second contact gets metal 1, the gap is closed, and a second p-tap with its own VSS rail sits above the NMOS, tied to the lower rail on metal 4.
+
+## Driver wiring estimates were low
+The extracted driver's internal nets carry 2.1 to 4.7 fF each against the schematic's estimates of 0.3 to 0.5 fF, so each select pulse draws about 32 fC more from VDD, and total power at tt rose from 6.044 to 6.287 uW. The extraction carries these loads now.
