@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from tousar import cdac, energy, netlist
+from tousar.convert import resolve
 
 GROUPS = 9
 BITS = 10
@@ -197,22 +198,6 @@ def convert(sampled, dac, threshold, noise=0.0, rng=None):
     return codes, resolve(codes, last, unit, threshold)
 
 
-def resolve(code, residue, step, threshold=0.0):
-    """Code with a fraction, from the residue before the last decision.
-
-    The last decision splits codes 2m and 2m + 1 where the residue equals the
-    comparator's threshold, so the code's position is
-    2m + 0.5 + (residue - threshold) / step, clipped to [code - 0.5, code + 0.5].
-    """
-    code = np.asarray(code)
-    step = np.asarray(step, dtype=float)
-    if np.any(step <= 0):
-        raise ValueError(f"unit step must be positive, got {step}")
-    base = code - (code & 1)
-    value = np.clip(base + 0.5 + (residue - threshold) / step, code - 0.5, code + 0.5)
-    return float(value) if value.ndim == 0 else value
-
-
 def ideal_code(vid, vref):
     """Code position of an ideal converter with the nominal LSB, centres on integers."""
     return np.asarray(vid) / (vref / 512) + 511.5
@@ -238,6 +223,64 @@ def fit_sampling(vid, held, degree=3):
     if vid.size <= degree:
         raise ModelError(f"{vid.size} points cannot fit a polynomial of degree {degree}")
     return np.polynomial.polynomial.polyfit(vid, held, degree)
+
+
+# Noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def sampled_charge_noise(held_p, held_n, celsius):
+    """Differential rms of the charge frozen on the top plates at the sampling edge.
+
+    Each top plate keeps kT·C of charge variance, where C is its capacitance
+    with the bottom plates held, so the held difference varies by
+    kT/Cp + kT/Cn.
+    """
+    if held_p <= 0 or held_n <= 0:
+        raise ModelError(f"held top-plate capacitances must be positive, got {held_p} and {held_n}")
+    kelvin = celsius + 273.15
+    return float(np.sqrt(BOLTZMANN * kelvin * (1 / held_p + 1 / held_n)))
+
+
+def decision_noise(comparator, bounce):
+    """Noise of each decision: the comparator's own and the array's bounce, uncorrelated."""
+    return float(np.hypot(comparator, bounce))
+
+
+def code_moves(code, dac):
+    """Sum of the group moves that a code's decisions make."""
+    return sum(dac[group][(code >> (group + 1)) & 1] for group in range(GROUPS))
+
+
+def centre_inputs(codes, dac, held):
+    """Inputs whose held values end each code's moves half a unit step from zero.
+
+    That is the code's centre on the model's own DAC, so a conversion forced to
+    the code ends near balance. HELD is the held value as a polynomial in the
+    input, inverted by Newton steps.
+    """
+    unit = float(np.abs(dac[0]).mean())
+    targets = np.array([(0.5 if code & 1 else -0.5) * unit - code_moves(code, dac) for code in codes])
+    inputs = targets.copy()
+    derivative = np.polynomial.polynomial.polyder(held)
+    for _ in range(8):
+        inputs -= (np.polynomial.polynomial.polyval(inputs, held) - targets) / \
+            np.polynomial.polynomial.polyval(inputs, derivative)
+    return inputs
+
+
+def bend(coefficients, span, vref):
+    """Distance of a transfer from its endpoint line at half its span each way, in LSB.
+
+    The larger of the two, at a quarter and three quarters of full scale when
+    SPAN is the full-scale input.
+    """
+    ends = np.polynomial.polynomial.polyval([-span, span], coefficients)
+    middle = np.array([-span / 2, span / 2])
+    line = ends[0] + (ends[1] - ends[0]) * (middle + span) / (2 * span)
+    found = np.polynomial.polynomial.polyval(middle, coefficients) - line
+    return float(np.max(np.abs(found)) / (vref / 512))
 
 
 # Linearity and spectrum

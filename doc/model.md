@@ -24,11 +24,39 @@ The input reaches the top plates through the sampling gate, whose held value is
 
     Vheld = p(Vin) + (dVin/dt) · q(Vin)
 
-with p and q cubics. p carries the gate's gain, offset and charge injection, and q its tracking error on a moving input. Both are fitted to the sampling run. The DC conversions of the convert bench use p alone, fitted to the six held inputs of the gain run.
+with p and q cubics. p carries the gate's gain, offset and charge injection, and q its tracking error on a moving input. Both are fitted to the sampling run, and the coherent record uses them.
+
+## DC transfer
+
+A held voltage is not quite what a conversion balances. We first fitted the DC conversions' p to the six held inputs of the gain run, and the model's code errors then bent away from the endpoint line by about 0.27 LSB at a quarter and three quarters of full scale, while the transistors' stayed within 0.06 LSB. The balance run shows why. It holds ten inputs at the centres of codes that no bench converts, each placed by the held-voltage fit, and forces each frame's decisions to its code. If the held voltage were what the conversion balances, every frame would end half a unit step from zero. At tt they end off by +0.54 LSB at code 20, −0.27 LSB at code 230, +0.26 LSB at code 793 and −0.54 LSB at code 1003, a gain term with a cubic of the opposite sign to the held voltages' own. The gain run hints at the cause: the nine groups together move the top plates by 1.1648 V from ±0.95 V, 1.1642 V from ±0.45 V and 1.1652 V from ±0.1 V, so the array's steps depend on where the top plates sit, as they would with a nonlinear capacitance on them (the comparator's input and the gate's junctions). We have not run a separate test of that cause.
+
+The DC transfer is therefore fitted to what the balance run's conversions balance: the residue before the last decision less the model's own moves for the code. The convert bench prints the distance of both fits from their endpoint line at a quarter and three quarters of full scale (model_held_bend_lsb and model_balanced_bend_lsb), 0.73 and 0.10 LSB at tt over the full-scale span, and with the balanced fit the agreement at tt fell from 0.286 to 0.134 LSB (`signoff sim signoff/tousar.toml convert --corner tt`, schematic blocks and extracted array). make convert-between converts nine other inputs (benches/between_codes.sp) at every corner and prints the same figures; its results are in the record of runs.
+
+The coherent record still uses the sampling run's held-voltage p, so the SNDR carries the held voltage's bend, which makes it pessimistic by an amount we have not measured.
 
 ## Noise
 
-ngspice devices are silent in a transient, so both noise figures are estimates from .noise and are printed with "estimate" in their names. The comparator's input-referred noise comes from its own bench (comparator_noise), and the kT/C noise from the sampling gate on the array with the gate on (benches/model_ktc.sp). In the coherent record each sample gets a seeded Gaussian draw of the kT/C noise and each decision one of the comparator noise.
+ngspice devices are silent in a transient, so every noise figure here is an estimate and is printed with "estimate" in its name. Three kinds of noise reach a decision, and we keep them apart because they act at different times.
+
+The comparator's own input-referred noise comes from its bench (comparator_noise) and is fresh at each decision.
+
+The charge frozen on the top plates when the gate opens is drawn once a conversion. By equipartition each top plate keeps a charge variance of kT·C, where C is its capacitance with the bottom plates held, so the held difference varies by
+
+    σ² = kT/Cp + kT/Cn
+
+The kT/C run (benches/model_ktc.sp) measures Cp and Cn from each top plate's impedance at 1 MHz with the gate off. At tt they are 5.21 pF each (the array's 4.73 pF with the gate, the comparator's input and the wiring), which gives 39.9 uV rms.
+
+The array also bounces at each decision. With the gate off, the thermal noise of the drivers' switches moves the bottom plates, and the array divides it onto the top plates. The kT/C run takes this as the differential top-plate noise with the gate off, integrated from 1 kHz, far above the off gate's corner, so the frozen charge is left out. At tt it is 0.131 mV rms. We add it to the comparator's noise in quadrature at each decision without the comparator's integration filtering it, so this term is pessimistic.
+
+The same run also prints the top plates' noise with the gate on (0.134 mV rms at tt). That is the whole voltage noise of a tracking plate, whose capacitance to ground through the drivers' VCM switches is only the plate's parasitic and the bottom plates' own, so it is neither the frozen charge nor the bounce, and the model does not use it. Earlier versions added this figure once a conversion.
+
+| noise | source | when drawn | tt, mV rms |
+|---|---|---|---|
+| comparator | comparator_noise, .noise | each decision | 0.218 |
+| array bounce | model_ktc, gate off, .noise | each decision | 0.131 |
+| sampled charge | kT/Cp + kT/Cn, Cp and Cn from model_ktc | each conversion | 0.040 |
+
+The tt figures are from `signoff sim signoff/tousar.toml model --corner tt` on the schematic blocks and the extracted array. In the coherent record each sample gets a seeded Gaussian draw of the sampled charge noise and each decision one of the comparator's and the bounce's noise together.
 
 ## Spectrum and clip margin
 
@@ -51,12 +79,13 @@ Every block run is a short deck in benches/, built on the corner's header and th
 | gain | model_gain.sp | held inputs at ±0.95, ±0.45, ±0.1 V and every group's step on each decision, with the array, gate, drivers and comparator, decisions forced |
 | threshold | comparator_offset.sp | the comparator's threshold by successive approximation over ±128 mV |
 | comparator noise | comparator_noise.sp | input-referred noise (estimate) |
-| kT/C | model_ktc.sp | top-plate noise with the gate on (estimate) |
+| kT/C | model_ktc.sp | top-plate noise with the gate on and off (estimates), and each top plate's held capacitance |
 | sampling | model_sampling.sp | the held value of a 1.1 V sine at 15/32 of fs over 32 frames |
+| balance | model_balance.sp | ten frames at the centres of other codes, decisions forced to each code, for the DC transfer (convert bench only) |
 
 ## Benches
 
-The model bench (`python3 -m model.bench`) runs the five block runs and prints the SNDR, DNL and clip margin rows with the figures behind them. The convert bench (`python3 -m tousar.convert`) runs the gain and threshold runs, then the nine DC conversions on transistors, then the model's prediction of the same nine inputs, and prints code_error_delta_lsb, the largest difference between the model's and the transistors' code errors. Each code error is the resolved code less the ideal code of the applied input, so gain and offset count.
+The model bench (`python3 -m model.bench`) runs the five block runs and prints the SNDR, DNL and clip margin rows with the figures behind them. The convert bench (`python3 -m runners.convert`) runs the gain, threshold and balance runs, then the nine DC conversions on transistors, then the model's prediction of the same nine inputs, and prints code_error_delta_lsb, the largest difference between the model's and the transistors' code errors. Each code error is the resolved code less the ideal code of the applied input, so gain and offset count.
 
 ## Tests
 
