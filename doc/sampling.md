@@ -132,17 +132,17 @@ S and SB are labelled on metal 2 as well, so that a bench can probe them.
 
 Magic extracts 90.9 fF of wiring capacitance in the block. The largest part is 9.6 fF between each input and its top plate, mostly the side walls of the interleaved source and drain strips (local interconnect and metal 1) along the 58 um of channel width a side. The schematic has no such term, because its devices have no source-to-drain capacitance. With the gate open this couples about 0.2% of any input change onto the plate, and while the input sits on its source it adds to the top plate's load for every DAC step.
 
-That coupling breaks the model's agreement with the transistors. We ran the convert bench at tt from a scratch copy of signoff/tousar.toml that lists the gate's layout. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, and the top plates took an extra 0.46 mV (0.2 LSB) at each step. The model's fitted top-plate load rose by 2.8 fF, which is less than the coupling adds, so the transistors' gain error grew by 0.8 to 1.0 LSB at the outer inputs against the model's 0.4 LSB. The same run with only the two input couplings taken out of the extraction (the configuration's `extracted` key on an edited copy) put both figures back. The schematic column is `signoff sim signoff/tousar.toml convert --corner tt` on the same commit, whose gate schematic no longer carries its wire estimates.
+We ran convert from a scratch copy of signoff/tousar.toml that also lists the gate's layout, on the tree of commit 0818fcd (the extracted driver and the model's balance run). The first column is `signoff sim signoff/tousar.toml convert --corner tt` on the same tree, where the gate is still its schematic.
 
-| figure, convert at tt | schematic gate | extracted gate | extracted, input coupling removed | limit |
-|---|---|---|---|---|
-| dc_endpoint_error (LSB) | 0.232 | 0.313 | 0.268 | 1 |
-| model_agreement (LSB) | 0.254 | 0.885 | 0.269 | 0.5 |
-| unit step, transistors / model (mV) | 2.2954 / 2.2939 | 2.2862 / 2.2913 | 2.2916 / 2.2925 | |
+| figure, convert | tt, schematic gate | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| dc_endpoint_error (LSB) | 0.226 | 0.309 | 0.431 | 0.598 | 1 |
+| model_agreement (LSB) | 0.151 | 0.265 | 0.172 | 0.317 | 0.5 |
+| CPU of the run (s) | 639 | 644 | 683 | 689 | |
 
-The same scratch runs with the gate's layout at ss_cold and ff_hot gave model_agreement 0.754 and 0.767 LSB, and dc_endpoint_error 0.447 and 0.574 LSB.
+Every row holds. The model before its balance run took its DC transfer from held values alone, and there the same scratch runs (on commit 5b49e16, whose gate and benches are the same, with the schematic driver) gave model_agreement 0.885, 0.754 and 0.767 LSB at tt, ss_cold and ff_hot. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, and in that run at tt the top plates took an extra 0.46 mV (0.2 LSB) at each step, while the model's fitted top-plate load rose by only 2.8 fF. With just the two input couplings taken out of the extraction (the configuration's `extracted` key on an edited copy) the agreement went back to 0.269 LSB, which is how we found the cause.
 
-We tried the strips on a single 11 um PMOS of four fingers in Magic. Without metal 1 on the strips, each pair couples 0.82 fF instead of 1.27 fF, and strips widened from 0.29 to 0.7 um bring that to 0.62 fF at the cost of more drain junction, so no drawing of these fingers removes most of it. The gate's layout is therefore not listed in signoff/tousar.toml yet, and the converter benches still simulate its schematic.
+We tried the strips on a single 11 um PMOS of four fingers in Magic. Without metal 1 on the strips, each pair couples 0.82 fF instead of 1.27 fF, and strips widened from 0.29 to 0.7 um bring that to 0.62 fF at the cost of more drain junction, so no drawing of these fingers removes most of it.
 
 The sample_hold bench holds the nine DC inputs of the convert bench on the extracted gate and the extracted array, one frame each after a warm-up frame at the last input. SAMPLE is high for two clock cycles, through 50 ohm with 1 ns edges and 10 fF of wire, and each input changes during the hold before its own frame. The bottom plates sit at VCM through 200 ohm each, standing in for a driver's VCM switch, and the comparator is a bench capacitor of 86 fF a side, its input capacitance in reset at tt from the comparator notes. We read the held differential value 200 ns after SAMPLE falls. After the last frame group 8 moves as a D9 = 1 decision would, and its step over 256 units gives the LSB at the top plates. tousar/sample_hold.py takes the endpoint-fit error of the nine held values against the applied inputs in that LSB.
 
@@ -167,7 +167,7 @@ The crossings' gate benches were run on the extracted gate from scratch copies o
 | sampled error at +1.14 V (LSB) | 4.62 | | 7.09 | |
 | sampling error off the line (LSB) | 0.351 | | 0.428 | |
 
-The tt column is from `signoff sim` of switch_resistance and hold_droop on the scratch copy of benches/characterise.toml, and the others from the scratch copy of benches/crossings.toml at ss_cold and ff_hot_low_supply. The gate's top-plate capacitance rose from 17.4 fF on the schematic to 30.1 fF, and the input coupling above is most of the rise. At ss_cold the time-constant spread grew from 2.99 ns on the schematic to 3.21 ns, and the worst time constant to 4.92 ns, still under its 5 ns. The same hold_droop deck on the schematic gate gave 0.347 LSB off the line at tt.
+The tt column is from `signoff sim` of switch_resistance and hold_droop on the scratch copy of benches/characterise.toml, and the others from the scratch copy of benches/crossings.toml at ss_cold and ff_hot_low_supply. The gate's top-plate capacitance rose from 17.4 fF on the schematic to 30.1 fF, and the input coupling above is most of the rise. At ss_cold the time-constant spread grew from 2.99 ns on the schematic to 3.21 ns, and the worst time constant to 4.92 ns, still under its 5 ns. The same hold_droop deck on the schematic gate gave 0.347 LSB off the line at tt. These runs were made before the driver's layout was listed. On commit 0818fcd, with the driver's layout listed too, the tt runs gave a worst time constant of 1.71 ns, a spread of 0.41 ns, 30.1 fF, a droop of 0.001 LSB and 0.349 LSB off the line.
 
 ## Not run
 
