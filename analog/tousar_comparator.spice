@@ -80,18 +80,4 @@ XLNB1 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XLNB2 OUTN OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire loads, estimates
-* The tail also carries the input pair's n-well, about 80 um2 and 36 um of
-* edge to the substrate.
-CWTAIL TAIL VSS 10f
-CWDP DP VSS 1f
-CWDN DN VSS 1f
-CWOA OA VSS 1.5f
-CWOB OB VSS 1.5f
-CWINP INP VSS 1f
-CWINN INN VSS 1f
-CWCLK CLKC VSS 2f
-CWOUTP OUTP VSS 0.5f
-CWOUTN OUTN VSS 0.5f
-
 .ends tousar_comparator
