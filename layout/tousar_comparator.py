@@ -46,7 +46,9 @@ PMOS_MIDDLE = ("p", 1.0, 0.5, ["VDD", "CLKC", "TAIL"])
 PAIR_SIDE = ("p", 9.0, 0.62, ["TAIL", "TAIL", "TAIL", "INP", "DP"])
 PAIR_MIDDLE = ("p", 9.0, 0.62, ["DN", "INN", "TAIL", "INN", "DN"])
 
-# Metal 3 links between channels, left of the axis; the mirror net takes -x
+# Metal 3 links between channels, left of the axis; the mirror net takes -x.
+# OUTP's runs far from the others, because the latch outputs hold the last
+# decision and a coupling from them to DP or OA became a memory of it.
 LINKS = {"OA": -0.8, "DP": -1.6, "TAIL": -2.4, "CLKC": -3.2, "OUTP": -6.0}
 
 
@@ -73,7 +75,7 @@ class Drawing:
     def box(self, layer, left, bottom, right, top):
         self.canvas.box(layer, left, bottom, right, top)
 
-    def contact_column(self, x, bottom, top, well_tap=False):
+    def contact_column(self, x, bottom, top):
         """Licons, local interconnect and mcons up a diffusion or tap column."""
         count = int((top - bottom - 0.12 - LICON) / 0.34) + 1
         start = (bottom + top - LICON - (count - 1) * 0.34) / 2
@@ -208,9 +210,10 @@ def build(output):
     drawing = Drawing(layout, cell)
 
     # Channels from the bottom, each under the row named beside it. Mirror
-    # nets that cross the axis take heights mirrored about the channel's
-    # middle, and nets that move with the tail or the clock keep clear of
-    # them, so that both sides see the same wiring.
+    # nets share one height split at the axis, or take heights mirrored
+    # about a middle, and each track is as long as its mirror net's, so that
+    # both sides see the same wiring. The first floorplan gave each net a
+    # height of its own and read 7 mV of offset with no mismatch.
     plan = [
         (["VSS", ("OUTP", "OUTN"), ("OA", "OB"), ("DP", "DN"), "TAIL"], (NMOS_ROW, NMOS_MIDDLE, "VSS")),
         (["VDD", "TAIL", ("DP", "DN"), None, "OUTP", "OA", "OB", "OUTN", None, "CLKC"],
@@ -273,8 +276,8 @@ def draw_wires(drawing, channels):
             partner = MIRROR.get(net, net)
             xs = reach[(index, net)] + [-x for x in reach[(index, partner)]]
             left, right = min(xs) - 0.25, max(xs) + 0.25
-            if tracks.get(partner) == y and partner != net:
-                assert right < 0 or left > 0, f"{net} crosses the axis on its mirror net's track"
+            if tracks.get(partner) == y and partner != net and left < 0 < right:
+                raise ValueError(f"{net} crosses the axis on its mirror net's track")
             box("met2", left, y - TRACK / 2, right, y + TRACK / 2)
 
     # Ports, then the inner nets that the benches probe

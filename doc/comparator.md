@@ -53,6 +53,57 @@ The comparator's figures at the crossings of the supply and temperature ranges a
 
 The input capacitance in reset rose from about 37 to 86 fF a side when the tail reset was added, as the pair's gates now see a channel held at VSS. It is part of each top plate's load, and the scratch deck of that failure moved a sampled 1 V input by less than 0.03 mV through a first evaluation.
 
+## Layout
+
+layout/tousar_comparator.py draws the comparator with klayout.db on the kit's layers, 16.5 × 36.4 um (601.8 um²). It passes Magic's and KLayout's DRC and matches the schematic in netgen. The schematic no longer carries the estimated wire loads, and every bench simulates Magic's capacitance extraction in its place.
+
+From the bottom, three rows of devices alternate with four channels of horizontal metal 2 tracks, one track a net. The NMOS row holds the cross-coupled LVT pair, the reset switches, the tail reset and the latch's NMOS. Above it the PMOS row, in one n-well at VDD, holds the tail switch, the cross-coupled PMOS and the latch's PMOS. The input pair sits on top in an n-well of its own, tied to TAIL by an n-tap at each end. Each row is mirrored about the block's vertical axis, with the OA side on the left, and the tail switch and the tail reset sit on the axis. A device's diffusions drop on metal 1 to the channel below its row and its gates rise to the channel above, and vertical metal 3 joins the channels, the left side's net at −x and its mirror net at +x.
+
+The input pair is drawn A B B A. Each device's two 9 um fingers sit one at each end (A, on INP) or together in the middle (B, on INN), so both centroids lie on the axis. Each A finger shares its source with a shorted dummy, whose gate, source and drain are all on TAIL, and every drain is an end diffusion of the same size, so DP and DN carry the same junction. LVS drops the dummies.
+
+We found that the wiring, not the devices, decides the systematic offset. The first floorplan put each net's track at its own height, and the extraction alone then gave a threshold of 6.96 mV with no mismatch, against 0.011 mV on the schematic. Mirror nets now share one height split at the axis where both stay on their own side, or take heights mirrored about the channel's middle where they cross it, each track is as long as its mirror net's, and the devices beside the axis keep 1.5 um clear of the tail switch and the tail reset, whose diffusions differ left and right. The threshold with no mismatch is 0.64 mV.
+
+### Extracted figures
+
+| net | extracted (fF) | estimate in the earlier schematic (fF) |
+|---|---|---|
+| TAIL, with the pair's n-well | 28.6 | 10 |
+| DP, DN | 13.1, 13.0 | 1 |
+| OA, OB | 14.1, 13.8 | 1.5 |
+| INP, INN | 3.1, 2.8 | 1 |
+| CLKC | 10.1 | 2 |
+| OUTP, OUTN | 9.2, 9.3 | 0.5 |
+
+These are the sums of every capacitor that Magic extracts on the net, couplings included (`signoff extract signoff/tousar_comparator.toml`).
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| offset, worst of 30 seeds (mV) | 6.67 | | | `signoff run signoff/tousar_comparator.toml` |
+| offset, sample sigma of the 30 seeds (mV) | 3.53 | | | same run |
+| offset with no mismatch (mV) | 0.64 | | | `signoff sim signoff/tousar_comparator.toml comparator_offset --corner tt --samples 0` |
+| input-referred noise, estimate from .noise (mV rms) | 0.230 | 0.370 | 0.281 | `signoff run signoff/tousar_comparator.toml` |
+| integration time T (ns) | 2.32 | 5.88 | 1.17 | same run |
+| input capacitance while integrating (fF a side) | 56.0 | 42.5 | 59.6 | same run |
+| input capacitance in reset (fF a side) | 88.8 | 91.3 | 84.2 | same run |
+| decision time for ±0.23 mV (ns) | 12.4 | 134.4 | 6.98 | comparator_decision, on a copy of benches/characterise.toml that lists the layout |
+| energy a decision from VDD (pJ) | 0.632 | 0.476 | 0.869 | same runs |
+| energy a decision, from the split (pJ) | 0.635 | | 0.872 | comparator_energy, on the same copy |
+| threshold shift with every group switched (mV) | 0.018 | | | kickback, on the same copy |
+
+The row of the specification holds at every corner, and `signoff run signoff/tousar_comparator.toml` ends in SIGNOFF PASS. The extracted nodes cost speed and energy. The decision at ss_cold takes 134 ns against the plan's 150 ns, and the energy at ff_hot rises from 0.684 to 0.869 pJ, mostly in the tail and drain nodes (0.130 pJ against 0.070 pJ) and in the latch (0.139 pJ against 0.090 pJ).
+
+The latch outputs hold the last decision, and their coupling to OA, OB, DP and DN is not the same on both sides, so the comparator remembers its last decision a little. A scratch deck that held the input at one value for eleven decisions on this extraction at tt gave alternating decisions for every input from 0.24 to 0.60 mV, and steady ones at 0.14 and 0.68 mV. With the capacitors between the outputs and the other inner nets taken out of the same netlist, the decisions went from steady lows at −1.3 mV to steady highs at −1.2 mV, with no alternation at 0.1 mV steps. The offset searches therefore end on thirds of their steps (6.667 mV and 0.667 mV among the 30 seeds), and a converter built on this layout would carry up to about 0.2 mV, 0.1 LSB, of decision memory. Trials that kept the output tracks further from OA and OB balanced those couplings better, but they moved the threshold with no mismatch to between 3.7 and 6.8 mV, so the floorplan above was kept.
+
+The two pair faults of the converter's configuration now patch the layout as well as the schematic, so LVS still matches and the extraction carries the slip. On scratch copies of the project with each patch applied, comparator_offset with no mismatch at tt read 72.3 mV for the well tied to VDD, where the layout gives the B fingers a well of their own with a tap to VDD, and −109.3 mV for the narrow device. With the narrow device the model bench at tt, with the comparator's layout listed, gave an SNDR of 37.1 dB against 59.7 dB on the clean layout, and the sndr row fails. tests/faults/comparator_finger_on_other_drain.patch draws one B finger onto DP, and the comparator's own configuration lists it as a fault that LVS catches.
+
+| run | CPU |
+|---|---|
+| comparator_offset, one seed | 5.7 s |
+| comparator_noise, each corner | 10.3 s |
+| Magic's extraction and netgen, `signoff extract` | 1.6 s |
+| Magic's and KLayout's DRC with LVS, `signoff run --only drc,lvs` | 6.0 s |
+| `signoff run signoff/tousar_comparator.toml -j 2`, all | 151 s (79 s of wall time) |
+
 ## Energy
 
 The energy a decision misses the plan's 0.5 pJ at ff_hot by 37%. The comparator_energy bench (benches/characterise.toml, make comparator-energy) repeats the decision bench and follows the charge of the +0.23 mV decision, over its evaluation and the reset that clears it, through each device that joins the comparator to VDD or VSS. The split closes to within 0.3% on both sides, and the bench fails if it does not close to 2%.
