@@ -94,7 +94,7 @@ The row of the specification holds at every corner, and `signoff run signoff/tou
 
 The latch outputs hold the last decision, and their coupling to OA, OB, DP and DN is not the same on both sides, so the comparator remembers its last decision a little. A scratch deck that held the input at one value for eleven decisions on this extraction at tt gave alternating decisions for every input from 0.24 to 0.60 mV, and steady ones at 0.14 and 0.68 mV. With the capacitors between the outputs and the other inner nets taken out of the same netlist, the decisions went from steady lows at −1.3 mV to steady highs at −1.2 mV, with no alternation at 0.1 mV steps. The offset searches therefore end on thirds of their steps (6.667 mV and 0.667 mV among the 30 seeds), and a converter built on this layout would carry up to about 0.2 mV, 0.1 LSB, of decision memory. Trials that kept the output tracks further from OA and OB balanced those couplings better, but they moved the threshold with no mismatch to between 3.7 and 6.8 mV, so the floorplan above was kept. A last trial that swapped OA and OB in the top channel balanced OUTP's couplings and narrowed the band to between 0.15 and 0.25 mV, but it moved the threshold with no mismatch to −0.67 mV, the decision bench's −0.23 mV decision then went high at tt and ff_hot, and the energy bench at tt stopped on a time step that was too small, so it was not kept either.
 
-The decision bench takes its ±0.23 mV about zero, which is inside both the extracted threshold (0.64 mV with no mismatch) and the memory band, so on this layout its small decisions are right partly because each follows one of the other sign. Its times are those of the decisions it made. A bench that takes the small inputs about the comparator's own threshold would measure 0.1 LSB as meant.
+The decision bench takes its ±0.23 mV about zero, which is inside both the extracted threshold (0.64 mV with no mismatch) and the memory band, so on this layout its small decisions are right partly because each follows one of the other sign. Its times are those of the decisions it made. A scratch copy of the bench that took them about the threshold with no mismatch (0.64 mV at tt and 0.33 mV at ss_cold, from comparator_offset with `--samples 0`) gave 11.8 ns at tt and 116 ns at ss_cold for the slower of the two decisions, still under the plan's 150 ns. A bench that finds the threshold itself before the small decisions would measure 0.1 LSB as meant.
 
 The two pair faults of the converter's configuration now patch the layout as well as the schematic, so LVS still matches and the extraction carries the slip. On scratch copies of the project with each patch applied, comparator_offset with no mismatch at tt read 72.3 mV for the well tied to VDD, where the layout gives the B fingers a well of their own with a tap to VDD, and −109.3 mV for the narrow device. With the narrow device the model bench at tt, with the comparator's layout listed, gave an SNDR of 37.1 dB against 59.7 dB on the clean layout, and the sndr row fails. tests/faults/comparator_finger_on_other_drain.patch draws one B finger onto DP, and the comparator's own configuration lists it as a fault that LVS catches.
 
