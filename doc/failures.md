@@ -109,3 +109,9 @@ The first drawing of the driver failed DRC and LVS. Two metal 1 pads on one sour
 
 ## Driver wiring estimates were low
 The extracted driver's internal nets carry 2.1 to 4.7 fF each against the schematic's estimates of 0.3 to 0.5 fF, so each select pulse draws about 32 fC more from VDD, and total power at tt rose from 6.044 to 6.287 uW. The extraction carries these loads now.
+
+## Comparator wiring set its offset
+The first drawing of the comparator gave each net its own track height in the wiring channels. With no mismatch the extraction moved the threshold from 0.011 mV (schematic) to 6.96 mV, and six of the 30 seeds failed the 10 mV offset row, worst 13.1 mV. Mirror nets saw different neighbours, and the tail switch and tail reset on the axis have different diffusions on each side. Mirror nets now share one split height or heights mirrored about the channel, every track is as long as its mirror's, and the side devices sit 1.5 um clear of the middle ones. The threshold is 0.64 mV and the worst seed 6.67 mV.
+
+## Comparator remembers its last decision (open)
+The latch outputs hold the last decision and couple unevenly into OA, OB, DP and DN of the extracted comparator. With the input held for eleven decisions at tt, decisions alternate over inputs from 0.24 to 0.60 mV, about 0.1 LSB. Removing the output couplings from the extracted netlist removed the alternation. Five other floorplans either moved the threshold by several mV or failed DRC or LVS. The next try is OA, OB, OUTP and OUTN each at one split height, crossing once through a metal 4 strap away from the other nets.
