@@ -140,7 +140,9 @@ We ran convert from a scratch copy of signoff/tousar.toml that also lists the ga
 | model_agreement (LSB) | 0.151 | 0.265 | 0.172 | 0.317 | 0.5 |
 | CPU of the run (s) | 639 | 644 | 683 | 689 | |
 
-Every row holds. The model before its balance run took its DC transfer from held values alone, and there the same scratch runs (on commit 5b49e16, whose gate and benches are the same, with the schematic driver) gave model_agreement 0.885, 0.754 and 0.767 LSB at tt, ss_cold and ff_hot. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, and in that run at tt the top plates took an extra 0.46 mV (0.2 LSB) at each step, while the model's fitted top-plate load rose by only 2.8 fF. With just the two input couplings taken out of the extraction (the configuration's `extracted` key on an edited copy) the agreement went back to 0.269 LSB, which is how we found the cause.
+On that tree every row holds. The model before its balance run took its DC transfer from held values alone, and there the same scratch runs (on commit 5b49e16, whose gate and benches are the same, with the schematic driver) gave model_agreement 0.885, 0.754 and 0.767 LSB at tt, ss_cold and ff_hot. The convert bench steps its input by about 0.25 V half way through each of its first eight conversions, and in that run at tt the top plates took an extra 0.46 mV (0.2 LSB) at each step, while the model's fitted top-plate load rose by only 2.8 fF. With just the two input couplings taken out of the extraction (the configuration's `extracted` key on an edited copy) the agreement went back to 0.269 LSB, which is how we found the cause.
+
+On commit bfbac19, which adds the extracted comparator, the rows no longer all hold. The same scratch runs with the gate's layout gave model_agreement 0.502 LSB at tt and 0.679 LSB at ff_hot, with dc_endpoint_error 0.313 and 0.558 LSB. Without the gate's layout that tree gave 0.393 and 0.616 LSB of agreement and 0.228 and 0.416 LSB of endpoint-fit error (`signoff sim signoff/tousar.toml convert`), so the agreement at ff_hot is missed there before the gate is drawn, and the gate adds about 0.1 LSB to it. At tt the model's threshold from the comparator's own run was 0.64 mV against the converter's −0.06 mV. ss_cold was not run on that tree.
 
 We tried the strips on a single 11 um PMOS of four fingers in Magic. Without metal 1 on the strips, each pair couples 0.82 fF instead of 1.27 fF, and strips widened from 0.29 to 0.7 um bring that to 0.62 fF at the cost of more drain junction, so no drawing of these fingers removes most of it.
 
