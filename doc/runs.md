@@ -4,6 +4,20 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 ## Fourth round: the drawn blocks and the model's repairs
 
+### Drawn blocks, their own configurations
+
+Each block's configuration runs DRC in Magic and KLayout, LVS in netgen, Magic's extraction and the block's own rows on the extraction. The runs shared the 8-core machine with other simulations, so wall times vary, and the CPU figures are those of the runs named.
+
+| configuration | verdict | figures (tt, ss_cold, ff_hot) | area | CPU |
+|---|---|---|---|---|
+| signoff/tousar_driver.toml | SIGNOFF PASS | driver_settling 2.0e-12, 8.6e-5, 8.6e-5 LSB (limit 0.1) | 11.4 × 14.3 um | 88 s in all, 22.8 to 26.5 s of transient a corner; Magic's extraction 0.35 s and DRC 1.1 s |
+| signoff/tousar_sample.toml | SIGNOFF PASS | sample_endpoint_error 0.326, 0.448, 0.196 LSB (limit 1) | 21.0 × 24.8 um | about 15 s in all, 2.0 to 2.8 s of ngspice a corner; Magic's extraction 0.3 s and DRC 1.6 s |
+| signoff/tousar_comparator.toml | SIGNOFF PASS | comparator_offset 6.667 mV worst of 30 seeds at tt (limit 10), comparator_noise 0.230, 0.370, 0.281 mV rms (limit 0.8) | 16.5 × 36.4 um | 150 s in all, 5.7 s a seed and 10.3 s a noise corner; extraction with the match 1.6 s, DRC with LVS 6.0 s |
+
+The driver's settling bench reads its error in units of group 8's one-sided step over 256, half the converter's LSB, so its figures are twice what they would be in the converter's LSB. Its floor of 8.6e-5 LSB is the simulator's, the same at 50 ns and with reltol 1e-4. The comparator's configuration also runs its planted layout fault (one B finger of the input pair drawn onto DP), which LVS catches.
+
+With the comparator's extraction in the converter, scratch convert runs at tt and ff_hot read model_agreement 0.393 and 0.616 LSB with the gate as a schematic, and 0.502 and 0.679 LSB with the gate drawn too. Recomputing the model's prediction of those runs with the converter's own threshold estimate in place of the threshold run's gave 0.131 and 0.196 LSB, so the model's threshold is what misses. The comparator's threshold with no mismatch reads 0.64 mV at tt and 1.16 mV at ff_hot with 1 ns clock edges and 0.54 and 0.67 mV with 0.2 ns edges (`signoff sim signoff/tousar.toml comparator_offset --corner CORNER --samples 0`, deck edited in a copy), and floating the inputs during each evaluation moved it by under 0.08 mV. The converter's configuration therefore keeps the comparator's schematic for now (pending).
+
 ### Model's noise split and DC transfer, schematic blocks
 
 These runs are `signoff sim signoff/tousar.toml BENCH --corner CORNER` on commit a2b0fdf and the two after it, with the extracted array and the sampling gate, drivers and comparator still as schematics with estimated wire loads, before the blocks were drawn.
