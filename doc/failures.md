@@ -115,3 +115,9 @@ The first drawing of the comparator gave each net its own track height in the wi
 
 ## Comparator remembers its last decision (open)
 The latch outputs hold the last decision and couple unevenly into OA, OB, DP and DN of the extracted comparator. With the input held for eleven decisions at tt, decisions alternate over inputs from 0.24 to 0.60 mV, about 0.1 LSB. Removing the output couplings from the extracted netlist removed the alternation. Five other floorplans either moved the threshold by several mV or failed DRC or LVS. The next try is OA, OB, OUTP and OUTN each at one split height, crossing once through a metal 4 strap away from the other nets.
+
+## Hold droop read at the default tolerance
+The hold_droop deck ran with ngspice's defaults (trapezoidal, reltol 1e-3). On the extracted gate at tt one side's held value landed 1.4 mV off the other's, so the ends read 4.08 and −4.70 LSB and the sampling error off the line 0.68 LSB. With gear and reltol 1e-4 they read ±4.62 LSB and 0.351 LSB, and reltol 1e-5 agrees to 0.001 LSB. The schematic figures recorded before were also taken at the default tolerance.
+
+## Input coupling of the drawn gate
+Magic extracts 9.6 fF from each input to its top plate, from the side walls of the interleaved source and drain strips, a term that the schematic's devices lack. With the gate open, each input step in the middle of a conversion of the convert bench puts 0.46 mV (0.2 LSB) on the plates, and on the model fitted to held voltages the agreement at tt went from 0.254 to 0.885 LSB. Removing only that coupling from the extraction gave 0.269 LSB. Dropping metal 1 or widening the strips cuts it by half at most, so it stays, and the balance run, whose inputs step as the convert bench's do, carries it into the model.
