@@ -1,5 +1,7 @@
 """SKY130 drawing layers and the few shape helpers that every block script uses."""
 
+import argparse
+
 import klayout.db as db
 
 # GDS layer and datatype
@@ -51,3 +53,10 @@ def new_layout(name):
     layout = db.Layout()
     layout.dbu = 0.001
     return layout, layout.create_cell(name)
+
+
+def run(build, description, argv=None):
+    """Command line of a block script: the GDS file to write."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", help="GDS file to write")
+    build(parser.parse_args(argv).output)

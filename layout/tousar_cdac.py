@@ -1,9 +1,8 @@
 """Draws the capacitor array tousar_cdac as GDS with klayout.db."""
 
-import argparse
-import sys
-
 import klayout.db as db
+
+import kit
 
 LAYERS = {
     "met1": (68, 20), "via1": (68, 44),
@@ -312,12 +311,5 @@ def build(output):
     layout.write(output)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", help="GDS file to write")
-    args = parser.parse_args(argv)
-    build(args.output)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    kit.run(build, __doc__)

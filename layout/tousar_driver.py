@@ -1,8 +1,6 @@
 """Draws the bottom-plate driver tousar_driver as GDS with klayout.db."""
 
-import argparse
-import sys
-
+import kit
 from kit import Canvas, new_layout
 
 WIDTH = 11.4
@@ -376,12 +374,5 @@ def build(output):
     layout.write(output)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", help="GDS file to write")
-    args = parser.parse_args(argv)
-    build(args.output)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    kit.run(build, __doc__)

@@ -1,9 +1,8 @@
 """Draws the sampling gate tousar_sample as GDS with klayout.db."""
 
-import argparse
 import math
-import sys
 
+import kit
 from kit import Canvas, new_layout
 
 # Device rules in um
@@ -286,12 +285,5 @@ def build(output):
     layout.write(output)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", help="GDS file to write")
-    args = parser.parse_args(argv)
-    build(args.output)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    kit.run(build, __doc__)

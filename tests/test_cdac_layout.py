@@ -1,14 +1,11 @@
-import importlib.util
 from collections import Counter
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).parents[1]
-SPEC = importlib.util.spec_from_file_location("tousar_cdac_layout", ROOT / "layout" / "tousar_cdac.py")
-drawing = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(drawing)
+import layout_scripts
+
+drawing = layout_scripts.load("tousar_cdac")
 
 PORTS = (["TOPP", "TOPN"] + [f"BP{g}" for g in range(8, -1, -1)] + [f"BN{g}" for g in range(8, -1, -1)]
          + ["VCM", "VSS"])

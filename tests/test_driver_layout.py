@@ -1,18 +1,15 @@
-import importlib.util
-import sys
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-SPEC = importlib.util.spec_from_file_location("tousar_driver_layout", ROOT / "layout" / "tousar_driver.py")
-drawing = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(drawing)
+import layout_scripts
 
-from kit import LAYERS  # noqa: E402
+from kit import LAYERS  # noqa: E402  (on the path once layout_scripts is imported)
+
+ROOT = Path(__file__).parents[1]
+drawing = layout_scripts.load("tousar_driver")
 
 PORTS = {"PULL_UP", "PULL_DOWN", "BOT", "VREF", "VCM", "VDD", "VSS"}
 

@@ -1,17 +1,11 @@
-import importlib.util
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-SPEC = importlib.util.spec_from_file_location("tousar_sample_layout", ROOT / "layout" / "tousar_sample.py")
-drawing = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(drawing)
+import layout_scripts
 
-from kit import LAYERS  # noqa: E402
+from kit import LAYERS  # noqa: E402  (on the path once layout_scripts is imported)
+
+drawing = layout_scripts.load("tousar_sample")
 
 PORTS = ["VINP", "VINN", "TOPP", "TOPN", "SAMPLE", "VDD", "VSS"]
 GATE_LAYERS = ["diff", "poly", "licon", "li", "met1", "via1", "met2", "lvtn", "nsdm", "psdm"]

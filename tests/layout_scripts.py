@@ -1,0 +1,15 @@
+"""Loads a block's layout script as a module, with the shared kit beside it."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+FOLDER = Path(__file__).parents[1] / "layout"
+sys.path.insert(0, str(FOLDER))
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", FOLDER / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
