@@ -4,6 +4,37 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 ## Fourth round: the drawn blocks and the model's repairs
 
+### The converter on the drawn array, gate and driver
+
+`signoff run signoff/tousar.toml` on commit 4714a2d, in the working tree while other runs shared the machine (load about 12 on 8 cores), ended SIGNOFF PASS with 17 of 17 rows and 6 of 6 planted faults caught. The array, the sampling gate and the drivers were extracted and the comparator was its schematic. The rows took 1,266 s of wall time and the faults 246 s, and the whole call 25 minutes 12 seconds and 7,333 s of CPU (7,268 s user and 65 s system). The contention inflated the CPU, so the timed CI run below is the budget's figure.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| function (good codes) | 9 | 9 | 9 | 9 |
+| dc_endpoint_error (LSB) | 0.325 | 0.455 | 0.590 | 1 |
+| model_agreement (LSB) | 0.251 | 0.345 | 0.298 | 0.5 |
+| testmode_transitions (LSB) | 0.031 | 0.031 | 0.031 | 0.5 |
+| comparator_noise, estimate (mV rms) | 0.244 | 0.402 | 0.284 | 0.8 |
+| comparator_offset, worst of 30 seeds (mV) | 7.47 (sample 18) | | | 10 |
+| sndr (dB) | 59.79 | 58.30 | 60.31 | 56 (stretch 59) |
+| dnl, worst of 200 draws (LSB) | 0.150 | 0.138 | 0.165 | 0.6 |
+| total_power (uW) | 6.254 (logic 4.015) | | | 10 (stretch 6) |
+| vref_energy (%) | 5.53 | | | 15 |
+
+ngspice's own count of transient time in that run: convert 646 to 699 s a corner with its balance run 108 to 114 s and gain run 30 to 32 s, testmode 1,203 to 1,235 s, power 988 s, and the model's gain and sampling runs 34 to 74 s each. The model bench's noise split read sampled charge noise of 0.040, 0.032 and 0.049 mV rms and array bounce of 0.123, 0.110 and 0.140 mV rms at tt, ss_cold and ff_hot.
+
+### Nine other inputs
+
+`make convert-between` (benches/characterise.toml, bench convert_between) on commit 4714a2d converted codes 141, 247, 353, 459, 565, 671, 777, 883 and 989 at each corner with the same netlists as above, and compared the model's prediction with them.
+
+| corner | codes | agreement, balanced fit (LSB) | agreement, held-voltage fit (LSB) | endpoint-fit error (LSB) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 126 237 347 457 567 677 788 898 1008 | 0.194 | 0.783 | 0.349 | 693 |
+| ss_cold | 130 239 349 458 567 676 785 895 1004 | 0.253 | 0.746 | 0.349 | 680 |
+| ff_hot | 123 234 345 456 568 680 791 902 1013 | 0.250 | 0.840 | 0.816 | 637 |
+
+The held-voltage column was computed afterwards from the same runs' records by a scratch script that fitted the model's DC transfer to the gain run's six held values, as the model did before the balance run. It is worse than the 0.27 LSB that the design review saw because the drawn gate's input coupling (failure log) now bends the held voltages too. The endpoint-fit error at ff_hot over these inputs, 0.816 LSB, is larger than over the nine (0.590 LSB); no row judges it.
+
 ### Drawn blocks, their own configurations
 
 Each block's configuration runs DRC in Magic and KLayout, LVS in netgen, Magic's extraction and the block's own rows on the extraction. The runs shared the 8-core machine with other simulations, so wall times vary, and the CPU figures are those of the runs named.
