@@ -13,7 +13,7 @@ HEAD_LIFT = 0.235
 ENDCAP = 0.13
 ISLAND_GAP = 0.34
 # The middle devices of the lower rows are not symmetric, so they keep clear of both sides
-MIDDLE_GAP = 1.5
+MIDDLE_GAP = 2.0
 IMPLANT = 0.125
 WELL = 0.18
 STUB = 0.26
@@ -26,6 +26,8 @@ TRACK_PITCH = 0.6
 CHANNEL_MARGIN = 0.7
 SPACE = 1.5
 LINK = 0.33
+# A shield is a track at VDD, as wide as the widest track, joined to VDD at both ends
+SHIELD = "VDD~"
 
 MIRROR = {"DP": "DN", "DN": "DP", "OA": "OB", "OB": "OA", "OUTP": "OUTN", "OUTN": "OUTP",
           "LP1": "LN1", "LN1": "LP1", "INP": "INN", "INN": "INP"}
@@ -34,22 +36,33 @@ MIRROR = {"DP": "DN", "DN": "DP", "OA": "OB", "OB": "OA", "OUTP": "OUTN", "OUTN"
 # The right half is its mirror image with the sides' nets exchanged.
 LATCH_N = [("n", 0.42, 0.15, ["VSS", "OUTN", "OUTP"]), ("n", 0.42, 0.15, ["OUTP", "OA", "VSS"])]
 RESETS = [("n", 0.42, 0.15, ["OA", "CLKC", "VSS"]), ("n", 0.42, 0.15, ["VSS", "CLKC", "DP"])]
-NMOS_ROW = [("nlvt", 2.0, 0.5, ["VSS", "OB", "OA"]), *reversed(RESETS), *reversed(LATCH_N)]
+# The cross-coupled NMOS turn VSS to the tail reset, whose diffusions differ left and right
+NMOS_ROW = [("nlvt", 2.0, 0.5, ["OA", "OB", "VSS"]), *reversed(RESETS), *reversed(LATCH_N)]
 NMOS_MIDDLE = ("n", 0.42, 0.15, ["VSS", "CLKC", "TAIL"])
 
 PMOS_ROW = [("p", 2.8, 0.7, ["OA", "OB", "DP"]),
             ("p", 0.84, 0.15, ["LP1", "OUTN", "OUTP"]),
             ("p", 0.84, 0.15, ["VDD", "OA", "LP1"])]
-PMOS_MIDDLE = ("p", 1.0, 0.5, ["VDD", "CLKC", "TAIL"])
+# The tail switch is two 0.5 um fingers with TAIL outside, so DP and DN face the same diffusion
+PMOS_MIDDLE = ("p", 0.5, 0.5, ["TAIL", "CLKC", "VDD", "CLKC", "TAIL"])
 
 # Input pair, A B B A with a shorted dummy at each end
 PAIR_SIDE = ("p", 9.0, 0.62, ["TAIL", "TAIL", "TAIL", "INP", "DP"])
 PAIR_MIDDLE = ("p", 9.0, 0.62, ["DN", "INN", "TAIL", "INN", "DN"])
 
-# Metal 3 links between channels, left of the axis; the mirror net takes -x.
-# OUTP's runs far from the others, because the latch outputs hold the last
-# decision and a coupling from them to DP or OA became a memory of it.
-LINKS = {"OA": -0.8, "DP": -1.6, "TAIL": -2.4, "CLKC": -3.2, "OUTP": -6.0}
+# Metal 3 links between channels, at x for a net's left-hand tracks and at
+# the second x, if any, for its right-hand ones; the mirror net takes -x.
+# A net with tracks on both sides crosses the axis once, on a metal 4 strap.
+# OA and OB cross below the block, and the latch outputs over the middle of
+# the PMOS row, where each output's strap passes over both sides alike.
+LINKS = {"OA": (-0.8, 4.0), "DP": (-1.6,), "TAIL": (-2.4, 2.4), "CLKC": (-3.2, 3.2), "OUTP": (-6.0, 6.7)}
+STRAPS = {"OA": -1.0, "OB": -1.8}
+OUTPUT_STRAPS = {"OUTP": -0.4, "OUTN": 0.4}
+# VSS lines beside the OA and OB straps, so that both see the same neighbours
+GUARDS = (-0.2, -2.6)
+GUARD_REACH = 5.3
+VIA3 = 0.2
+STRAP = 0.4
 
 
 def width_of(spec):
@@ -184,10 +197,10 @@ class Drawing:
 
 
 def channel(bottom, order):
-    """Track heights of a channel from the top, and the channel's top.
+    """Track heights of a channel by net and side (-1, 0 for both, +1), and the channel's top.
 
-    An entry is a net, a pair of mirror nets sharing one height (the first
-    left of the axis), or None for a wider space.
+    An entry is a net, a pair of nets sharing one height split at the axis
+    (the first left of it), or None for a wider space.
     """
     heights = []
     y = 0.0
@@ -199,9 +212,12 @@ def channel(bottom, order):
         y += TRACK_PITCH
     span = y - TRACK_PITCH
     tracks = {}
-    for entry, depth in heights:
-        for net in entry if isinstance(entry, tuple) else (entry,):
-            tracks[net] = bottom + CHANNEL_MARGIN + span - depth
+    for number, (entry, depth) in enumerate(heights):
+        y = bottom + CHANNEL_MARGIN + span - depth
+        if isinstance(entry, tuple):
+            tracks[(entry[0], -1)] = tracks[(entry[1], 1)] = y
+        else:
+            tracks[(f"{SHIELD}{number}" if entry == SHIELD else entry, 0)] = y
     return tracks, bottom + 2 * CHANNEL_MARGIN + span
 
 
@@ -210,15 +226,19 @@ def build(output):
     drawing = Drawing(layout, cell)
 
     # Channels from the bottom, each under the row named beside it. Mirror
-    # nets share one height split at the axis, or take heights mirrored
-    # about a middle, and each track is as long as its mirror net's, so that
-    # both sides see the same wiring. The first floorplan gave each net a
-    # height of its own and read 7 mV of offset with no mismatch.
+    # nets share one height split at the axis, so every stub and neighbour on
+    # one side has its mirror image on the other, and shields at VDD keep
+    # the latch outputs off the integrating nodes and CLKC. DP and DN, which
+    # the A B B A pair spreads over both sides, take full tracks of equal
+    # length. The first floorplan gave each net a height of its own and read
+    # 7 mV of offset with no mismatch, and the next, with crossing nets at
+    # heights mirrored about a middle, 0.64 mV and a memory of the last decision.
     plan = [
         (["VSS", ("OUTP", "OUTN"), ("OA", "OB"), ("DP", "DN"), "TAIL"], (NMOS_ROW, NMOS_MIDDLE, "VSS")),
-        (["VDD", "TAIL", ("DP", "DN"), None, "OUTP", "OA", "OB", "OUTN", None, "CLKC"],
-         (PMOS_ROW, PMOS_MIDDLE, "VDD")),
-        (["TAIL", None, "DP", "DN", None, "OUTP", "OA", "CLKC", "OB", "OUTN"], ([PAIR_SIDE], PAIR_MIDDLE, "TAIL")),
+        (["VDD", "TAIL", ("DP", "DN"), SHIELD, ("OUTP", "OUTN"), ("OA", "OB"), ("OB", "OA"), ("OUTN", "OUTP"),
+          SHIELD, "CLKC"], (PMOS_ROW, PMOS_MIDDLE, "VDD")),
+        (["TAIL", SHIELD, "DP", "DN", SHIELD, ("OA", "OB"), ("OB", "OA"), ("OUTN", "OUTP"), SHIELD, "CLKC"],
+         ([PAIR_SIDE], PAIR_MIDDLE, "TAIL")),
         (["INP", "INN"], None),
     ]
     channels = []
@@ -240,52 +260,104 @@ def build(output):
     layout.write(output)
 
 
+def track_of(tracks, net, x):
+    """The key of the track that a contact of net at x lands on."""
+    side = (net, -1 if x < 0 else 1)
+    return side if side in tracks else (net, 0)
+
+
+def links_of(net):
+    if net in LINKS:
+        return LINKS[net]
+    return tuple(-x for x in LINKS[MIRROR[net]])
+
+
 def draw_wires(drawing, channels):
     box = drawing.box
     reach = {}
+    # on the 10 nm grid, or KLayout reads the vias a grid step narrow
+    middle = round((max(channels[1].values()) + min(channels[2].values())) / 2, 2)
+    straps = {**STRAPS, **{net: middle + offset for net, offset in OUTPUT_STRAPS.items()}}
 
     # Stubs onto the tracks
     for index, net, x, stub_top in drawing.downward:
-        y = channels[index][net]
+        key = track_of(channels[index], net, x)
+        y = channels[index][key]
         box("met1", x - STUB / 2, y - VIA1 / 2 - 0.085, x + STUB / 2, stub_top)
         box("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
-        reach.setdefault((index, net), []).append(x)
+        reach.setdefault((index, key), []).append(x)
     for index, net, x, stub_bottom in drawing.upward:
-        y = channels[index][net]
+        key = track_of(channels[index], net, x)
+        y = channels[index][key]
         box("met1", x - STUB / 2, stub_bottom, x + STUB / 2, y + VIA1 / 2 + 0.085)
         box("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
-        reach.setdefault((index, net), []).append(x)
+        reach.setdefault((index, key), []).append(x)
 
-    # Metal 3 links between channels, one a side for the nets common to both sides
+    # Metal 3 links between channels, down to the net's strap if it has one
     for net in ["OA", "OB", "DP", "DN", "OUTP", "OUTN", "TAIL", "CLKC"]:
-        places = [LINKS[net]] if net in LINKS else [-LINKS[MIRROR[net]]]
-        if net in ("TAIL", "CLKC"):
-            places.append(-LINKS[net])
-        used = [index for index, tracks in enumerate(channels) if net in tracks]
-        ys = [channels[index][net] for index in used]
-        for x in places:
+        xs = links_of(net)
+        for x in xs:
+            keys = [(index, track_of(tracks, net, x)) for index, tracks in enumerate(channels)]
+            keys = [(index, key) for index, key in keys if key in channels[index]]
+            ys = [channels[index][key] for index, key in keys]
+            # a link runs past its own strap to its mirror's, so both are as long
+            if net in straps:
+                ys += [straps[net], straps[MIRROR[net]]]
             box("met3", x - LINK / 2, min(ys) - LINK / 2, x + LINK / 2, max(ys) + LINK / 2)
-            for index in used:
-                y = channels[index][net]
+            for index, key in keys:
+                y = channels[index][key]
                 box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
-                reach.setdefault((index, net), []).append(x)
+                reach.setdefault((index, key), []).append(x)
+        if net in straps:
+            y = straps[net]
+            box("met4", min(xs) - STRAP / 2, y - STRAP / 2, max(xs) + STRAP / 2, y + STRAP / 2)
+            for x in xs:
+                box("met3", x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
+                box("via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
 
-    # Tracks, each as long as its mirror net's; a pair at one height splits at the axis
+    # Guards at VSS beside the straps below the block
+    top = channels[0][("VSS", 0)]
+    for y in GUARDS:
+        box("met4", -GUARD_REACH - STRAP / 2, y - STRAP / 2, GUARD_REACH + STRAP / 2, y + STRAP / 2)
+    for x in (-GUARD_REACH, GUARD_REACH):
+        box("met3", x - LINK / 2, min(GUARDS) - STRAP / 2, x + LINK / 2, top + LINK / 2)
+        box("via2", x - VIA2 / 2, top - VIA2 / 2, x + VIA2 / 2, top + VIA2 / 2)
+        for y in GUARDS:
+            box("met3", x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
+            box("via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
+
+    # Shields, joined to the VDD track outside every link
+    edge = max(abs(x) for xs in LINKS.values() for x in xs) + 1.0
+    reach[(1, ("VDD", 0))] += [-edge, edge]
+    shields = [y for tracks in channels for (net, _), y in tracks.items() if net.startswith(SHIELD)]
+    for y in shields:
+        box("met2", -edge - 0.25, y - TRACK / 2, edge + 0.25, y + TRACK / 2)
+    ys = shields + [channels[1][("VDD", 0)]]
+    for x in (-edge, edge):
+        box("met3", x - LINK / 2, min(ys) - LINK / 2, x + LINK / 2, max(ys) + LINK / 2)
+        for y in ys:
+            box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+
+    # Tracks, each as long as its mirror's; a split track stays on its own side
     for index, tracks in enumerate(channels):
-        for net, y in tracks.items():
-            partner = MIRROR.get(net, net)
-            xs = reach[(index, net)] + [-x for x in reach[(index, partner)]]
+        for (net, side), y in tracks.items():
+            if net.startswith(SHIELD):
+                continue
+            mirror = (MIRROR.get(net, net), -side)
+            xs = reach[(index, (net, side))] + [-x for x in reach.get((index, mirror), [])]
             left, right = min(xs) - 0.25, max(xs) + 0.25
-            if tracks.get(partner) == y and partner != net and left < 0 < right:
-                raise ValueError(f"{net} crosses the axis on its mirror net's track")
+            if side and left < 0 < right:
+                raise ValueError(f"{net}'s split track crosses the axis")
             box("met2", left, y - TRACK / 2, right, y + TRACK / 2)
 
     # Ports, then the inner nets that the benches probe
     for net, index in {"INP": 3, "INN": 3, "CLKC": 1, "OUTP": 0, "OUTN": 0, "VDD": 1, "VSS": 0}.items():
-        x, y = min(reach[(index, net)]), channels[index][net]
+        key = track_of(channels[index], net, -1 if net != "OUTN" else 1)
+        x, y = min(reach[(index, key)]), channels[index][key]
         drawing.canvas.pin("met2", net, x - 0.25, y - TRACK / 2, x + 0.25, y + TRACK / 2)
     for net in ["DP", "DN", "TAIL", "OA", "OB"]:
-        drawing.canvas.label("met2", net, min(reach[(0, net)]), channels[0][net])
+        key = track_of(channels[0], net, -1 if net in ("DP", "OA") else 1)
+        drawing.canvas.label("met2", net, min(reach[(0, key)]), channels[0][key])
 
 
 def main(argv=None):
