@@ -55,56 +55,71 @@ The input capacitance in reset rose from about 37 to 86 fF a side when the tail 
 
 ## Layout
 
-layout/tousar_comparator.py draws the comparator with klayout.db on the kit's layers, 16.5 × 36.4 um (601.8 um²). It passes Magic's and KLayout's DRC and matches the schematic in netgen. The schematic no longer carries the estimated wire loads, and every bench simulates Magic's capacitance extraction in its place.
+layout/tousar_comparator.py draws the comparator with klayout.db on the kit's layers, 17.5 × 38.6 um (675.7 um²). It passes Magic's and KLayout's DRC and matches the schematic in netgen. The schematic no longer carries the estimated wire loads, and every bench simulates Magic's capacitance extraction in its place.
 
-From the bottom, three rows of devices alternate with four channels of horizontal metal 2 tracks, one track a net. The NMOS row holds the cross-coupled LVT pair, the reset switches, the tail reset and the latch's NMOS. Above it the PMOS row, in one n-well at VDD, holds the tail switch, the cross-coupled PMOS and the latch's PMOS. The input pair sits on top in an n-well of its own, tied to TAIL by an n-tap at each end. Each row is mirrored about the block's vertical axis, with the OA side on the left, and the tail switch and the tail reset sit on the axis. A device's diffusions drop on metal 1 to the channel below its row and its gates rise to the channel above, and vertical metal 3 joins the channels, the left side's net at −x and its mirror net at +x.
+From the bottom, three rows of devices alternate with four channels of horizontal metal 2 tracks. The NMOS row holds the cross-coupled LVT pair, the reset switches, the tail reset and the latch's NMOS. Above it the PMOS row, in one n-well at VDD, holds the tail switch, the cross-coupled PMOS and the latch's PMOS. The input pair sits on top in an n-well of its own, tied to TAIL by an n-tap at each end. Each row is mirrored about the block's vertical axis, with the OA side on the left, and the tail switch and the tail reset sit on the axis. A device's diffusions drop on metal 1 to the channel below its row and its gates rise to the channel above, and vertical metal 3 links join the channels.
 
 The input pair is drawn A B B A. Each device's two 9 um fingers sit one at each end (A, on INP) or together in the middle (B, on INN), so both centroids lie on the axis. Each A finger shares its source with a shorted dummy, whose gate, source and drain are all on TAIL, and every drain is an end diffusion of the same size, so DP and DN carry the same junction. LVS drops the dummies.
 
-We found that the wiring, not the devices, decides the systematic offset. The first floorplan put each net's track at its own height, and the extraction alone then gave a threshold of 6.96 mV with no mismatch, against 0.011 mV on the schematic. Mirror nets now share one height split at the axis where both stay on their own side, or take heights mirrored about the channel's middle where they cross it, each track is as long as its mirror net's, and the devices beside the axis keep 1.5 um clear of the tail switch and the tail reset, whose diffusions differ left and right. The threshold with no mismatch is 0.64 mV.
+We found that the wiring, not the devices, decides the systematic offset, and that the integrating nodes are very sensitive to it. In one trial a wider space in the top channel changed DN's capacitance to VSS against DP's by 0.04 fF and moved the threshold at ff_hot by 0.35 mV. The wiring is therefore drawn so that each side is the mirror image of the other with the nets exchanged.
+
+- Every mirror pair of nets shares one track height split at the axis, OA left and OB right. A net that has contacts on both sides, such as OB at the gates of the left cross-coupled devices, takes a second split height with the roles exchanged, so OA and OB each hold one piece on either side at mirrored heights, and every stub has its mirror image on the other side.
+- OA, OB, OUTP and OUTN each cross the axis once, on a metal 4 strap between the metal 3 link of their left pieces and that of their right pieces. OA and OB cross below the block between two lines at VSS, and each of their links runs as far down as the lower strap, so both see the same neighbours and the same length of wire. The latch outputs cross over the middle of the PMOS row, where each output's strap passes over both sides alike.
+- Shield tracks at VDD separate the latch outputs from DP and DN and from CLKC in the two upper channels. DP and DN, which the A B B A pair spreads over both sides, take full tracks of equal length in the top channel.
+- The tail switch is drawn as two 0.5 um fingers with TAIL outside, so DP and DN face the same diffusion. The cross-coupled NMOS turn their VSS diffusion to the tail reset, and the side devices keep 2 um clear of the middle ones.
+
+The first floorplan gave each net its own track height and read a threshold of 6.96 mV with no mismatch. The next put mirror nets at heights mirrored about the channel's middle, which gave 0.64 mV at tt, moved the threshold with the clock's edge rate, and left the comparator with a memory of its last decision over 0.16 to 0.64 mV. The layout above reads 0.04 mV at tt, and its memory is that of the schematic.
 
 ### Extracted figures
 
 | net | extracted (fF) | estimate in the earlier schematic (fF) |
 |---|---|---|
-| TAIL, with the pair's n-well | 28.6 | 10 |
-| DP, DN | 13.1, 13.0 | 1 |
-| OA, OB | 14.1, 13.8 | 1.5 |
+| TAIL, with the pair's n-well | 29.4 | 10 |
+| DP, DN | 13.6, 13.5 | 1 |
+| OA, OB | 18.6, 18.6 | 1.5 |
 | INP, INN | 3.1, 2.8 | 1 |
-| CLKC | 10.1 | 2 |
-| OUTP, OUTN | 9.2, 9.3 | 0.5 |
+| CLKC | 11.4 | 2 |
+| OUTP, OUTN | 11.0, 11.0 | 0.5 |
 
 These are the sums of every capacitor that Magic extracts on the net, couplings included (`signoff extract signoff/tousar_comparator.toml`).
 
+The threshold with no mismatch comes from `signoff sim signoff/tousar_comparator.toml comparator_offset --corner C --samples 0`. The 0.2 ns column is the same run on a scratch copy of the deck whose clock edges are 0.2 ns instead of 1 ns. The memory is the difference between the threshold after a high decision and the threshold after a low one (benches/comparator_memory.sp, run through a scratch configuration with the same library). Inputs between the two make decisions that alternate.
+
+| threshold with no mismatch, memory (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| earlier drawing, 1 ns edges | 0.644 | 0.333 | 1.161 |
+| earlier drawing, 0.2 ns edges | 0.542 | 0.323 | 0.667 |
+| earlier drawing, memory | 0.480 | 0.146 | 1.104 |
+| this drawing, 1 ns edges | 0.042 | 0.073 | −0.167 |
+| this drawing, 0.2 ns edges | 0.067 | 0.073 | 0.011 |
+| this drawing, memory | 0.030 | 0.002 | 0.154 |
+| schematic, memory | 0.038 | | 0.178 |
+
+At tt a scratch deck that held the input for eleven decisions on this extraction gave steady lows at 0.02 mV, alternating decisions at 0.03, 0.04 and 0.05 mV, and steady highs at 0.06 mV. The memory at ff_hot belongs to the devices, as the schematic has 0.178 mV there, centred on zero. On this layout the band at ff_hot runs from −0.171 to −0.017 mV, and the offset search with 1 ns edges ends inside it at −0.167 mV, 0.017 mV past the ±0.15 mV aimed for. With every capacitor of this extraction averaged with its mirror image, the band at ff_hot runs from −0.077 to 0.077 mV, so what is left is an imbalance in the wiring, mostly between DP and DN. DP carries 0.07 fF more to TAIL than DN does, and the two change places when DP and DN change places in the top channel, but we did not find where in that channel it arises.
+
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| offset, worst of 30 seeds (mV) | 6.67 | | | `signoff run signoff/tousar_comparator.toml` |
-| offset, sample sigma of the 30 seeds (mV) | 3.53 | | | same run |
-| offset with no mismatch (mV) | 0.64 | | | `signoff sim signoff/tousar_comparator.toml comparator_offset --corner tt --samples 0` |
-| input-referred noise, estimate from .noise (mV rms) | 0.230 | 0.370 | 0.281 | `signoff run signoff/tousar_comparator.toml` |
-| integration time T (ns) | 2.32 | 5.88 | 1.17 | same run |
-| input capacitance while integrating (fF a side) | 56.0 | 42.5 | 59.6 | same run |
+| offset, worst of 30 seeds (mV) | 8.33 | | | `signoff run signoff/tousar_comparator.toml -j 2` |
+| offset, sample sigma of the 30 seeds (mV) | 2.74 | | | same run |
+| input-referred noise, estimate from .noise (mV rms) | 0.239 | 0.382 | 0.289 | same run |
+| integration time T (ns) | 2.13 | 5.33 | 1.09 | same run |
+| input capacitance while integrating (fF a side) | 56.1 | 42.5 | 60.1 | same run |
 | input capacitance in reset (fF a side) | 88.8 | 91.3 | 84.2 | same run |
-| decision time for ±0.23 mV (ns) | 12.4 | 134.4 | 6.98 | comparator_decision, on a copy of benches/characterise.toml that lists the layout |
-| energy a decision from VDD (pJ) | 0.632 | 0.476 | 0.869 | same runs |
-| energy a decision, from the split (pJ) | 0.635 | | 0.872 | comparator_energy, on the same copy |
-| threshold shift with every group switched (mV) | 0.018 | | | kickback, on the same copy |
 
-The row of the specification holds at every corner, and `signoff run signoff/tousar_comparator.toml` ends in SIGNOFF PASS. The extracted nodes cost speed and energy. The decision at ss_cold takes 134 ns against the plan's 150 ns, and the energy at ff_hot rises from 0.684 to 0.869 pJ, mostly in the tail and drain nodes (0.130 pJ against 0.070 pJ) and in the latch (0.139 pJ against 0.090 pJ).
+The row of the specification holds at every corner, and `signoff run signoff/tousar_comparator.toml` ends in SIGNOFF PASS. The worst seed is sample 1, at −8.33 mV. The memory bench run with the same draw over a wider window put its thresholds at −8.33 and −8.36 mV, so that value is its true threshold and not a memory. A seed's draw goes to the devices in the order of the extracted netlist, which this layout changed, so the seeds cannot be compared one by one with those of the earlier drawing (worst 6.67 mV, sigma 3.53 mV).
 
-The latch outputs hold the last decision, and their coupling to OA, OB, DP and DN is not the same on both sides, so the comparator remembers its last decision a little. A scratch deck that held the input at one value for eleven decisions on this extraction at tt gave alternating decisions for every input from 0.24 to 0.60 mV, and steady ones at 0.14 and 0.68 mV. With the capacitors between the outputs and the other inner nets taken out of the same netlist, the decisions went from steady lows at −1.3 mV to steady highs at −1.2 mV, with no alternation at 0.1 mV steps. The offset searches therefore end on thirds of their steps (6.667 mV and 0.667 mV among the 30 seeds), and a converter built on this layout would carry up to about 0.2 mV, 0.1 LSB, of decision memory. Trials that kept the output tracks further from OA and OB balanced those couplings better, but they moved the threshold with no mismatch to between 3.7 and 6.8 mV, so the floorplan above was kept. A last trial that swapped OA and OB in the top channel balanced OUTP's couplings and narrowed the band to between 0.15 and 0.25 mV, but it moved the threshold with no mismatch to −0.67 mV, the decision bench's −0.23 mV decision then went high at tt and ff_hot, and the energy bench at tt stopped on a time step that was too small, so it was not kept either.
+The decision time, energy and kickback were measured on the earlier drawing and were not run again on this one. There, the decision at ss_cold took 134 ns against the plan's 150 ns and the energy a decision at ff_hot was 0.869 pJ against the plan's 0.5 pJ, mostly in the tail and drain nodes and in the latch. This layout puts about 4.6 fF more on OA and OB and 1.8 fF more on the latch outputs. The decision bench takes its ±0.23 mV about zero, which is now outside both the threshold and the memory at tt.
 
-The decision bench takes its ±0.23 mV about zero, which is inside both the extracted threshold (0.64 mV with no mismatch) and the memory band, so on this layout its small decisions are right partly because each follows one of the other sign. Its times are those of the decisions it made. A scratch copy of the bench that took them about the threshold with no mismatch (0.64 mV at tt and 0.33 mV at ss_cold, from comparator_offset with `--samples 0`) gave 11.8 ns at tt and 116 ns at ss_cold for the slower of the two decisions, still under the plan's 150 ns. A bench that finds the threshold itself before the small decisions would measure 0.1 LSB as meant.
-
-The two pair faults of the converter's configuration now patch the layout as well as the schematic, so LVS still matches and the extraction carries the slip. On scratch copies of the project with each patch applied, comparator_offset with no mismatch at tt read 72.3 mV for the well tied to VDD, where the layout gives the B fingers a well of their own with a tap to VDD, and −109.3 mV for the narrow device. With the narrow device the model bench at tt, with the comparator's layout listed, gave an SNDR of 37.1 dB against 59.7 dB on the clean layout, and the sndr row fails. tests/faults/comparator_finger_on_other_drain.patch draws one B finger onto DP, and the comparator's own configuration lists it as a fault that LVS catches.
+The two pair faults of the converter's configuration patch the layout as well as the schematic, so LVS still matches and the extraction carries the slip. On scratch copies of the project with each patch applied to this layout, comparator_offset with no mismatch at tt read 67.7 mV for the well tied to VDD, where the layout gives the B fingers a well of their own with a tap to VDD, and −116.8 mV for the narrow device. The SNDR of 37.1 dB with the narrow device is from the model bench on the earlier drawing and was not run again. tests/faults/comparator_finger_on_other_drain.patch draws one B finger onto DP, and the comparator's own configuration lists it as a fault that LVS catches.
 
 | run | CPU |
 |---|---|
-| comparator_offset, one seed | 5.7 s |
-| comparator_noise, each corner | 10.3 s |
-| Magic's extraction and netgen, `signoff extract` | 1.6 s |
-| Magic's and KLayout's DRC with LVS, `signoff run --only drc,lvs` | 6.0 s |
-| `signoff run signoff/tousar_comparator.toml -j 2`, all | 151 s (79 s of wall time) |
+| comparator_offset, one seed | 5.6 s |
+| comparator_noise, each corner | 10.4 s |
+| comparator_memory, one corner | 14.8 s |
+| Magic's extraction and netgen, `signoff extract` | 1.4 s |
+| Magic's and KLayout's DRC with LVS, `signoff run --only drc,lvs` | 5.7 s |
+| `signoff run signoff/tousar_comparator.toml -j 2`, all | 153 s (84 s of wall time) |
 
 ## Energy
 
