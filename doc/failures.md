@@ -113,11 +113,14 @@ The extracted driver's internal nets carry 2.1 to 4.7 fF each against the schema
 ## Comparator wiring set its offset
 The first drawing of the comparator gave each net its own track height in the wiring channels. With no mismatch the extraction moved the threshold from 0.011 mV (schematic) to 6.96 mV, and six of the 30 seeds failed the 10 mV offset row, worst 13.1 mV. Mirror nets saw different neighbours, and the tail switch and tail reset on the axis have different diffusions on each side. Mirror nets now share one split height or heights mirrored about the channel, every track is as long as its mirror's, and the side devices sit 1.5 um clear of the middle ones. The threshold is 0.64 mV and the worst seed 6.67 mV.
 
-## Comparator remembers its last decision (open)
-The latch outputs hold the last decision and couple unevenly into OA, OB, DP and DN of the extracted comparator. With the input held for eleven decisions at tt, decisions alternate over inputs from 0.24 to 0.60 mV, about 0.1 LSB. Removing the output couplings from the extracted netlist removed the alternation. Five other floorplans either moved the threshold by several mV or failed DRC or LVS. The next try is OA, OB, OUTP and OUTN each at one split height, crossing once through a metal 4 strap away from the other nets.
+## Comparator remembered its last decision
+The latch outputs hold the last decision and couple unevenly into OA, OB, DP and DN of the extracted comparator. With the input held for eleven decisions at tt, decisions alternate over inputs from 0.24 to 0.60 mV, about 0.1 LSB. Removing the output couplings from the extracted netlist removed the alternation. Five other floorplans either moved the threshold by several mV or failed DRC or LVS. The entry below gives the redrawn wiring that removed it.
 
 ## Hold droop read at the default tolerance
 The hold_droop deck ran with ngspice's defaults (trapezoidal, reltol 1e-3). On the extracted gate at tt one side's held value landed 1.4 mV off the other's, so the ends read 4.08 and −4.70 LSB and the sampling error off the line 0.68 LSB. With gear and reltol 1e-4 they read ±4.62 LSB and 0.351 LSB, and reltol 1e-5 agrees to 0.001 LSB. The schematic figures recorded before were also taken at the default tolerance.
 
 ## Input coupling of the drawn gate
 Magic extracts 9.6 fF from each input to its top plate, from the side walls of the interleaved source and drain strips, a term that the schematic's devices lack. With the gate open, each input step in the middle of a conversion of the convert bench puts 0.46 mV (0.2 LSB) on the plates, and on the model fitted to held voltages the agreement at tt went from 0.254 to 0.885 LSB. Removing only that coupling from the extraction gave 0.269 LSB. Dropping metal 1 or widening the strips cuts it by half at most, so it stays, and the balance run, whose inputs step as the convert bench's do, carries it into the model.
+
+## Comparator wiring unbalanced by crossing nets and the middle devices
+With mirror nets at heights mirrored about each channel's middle, the extracted comparator read 0.64 mV with no mismatch at tt and 1.16 mV at ff_hot with 1 ns clock edges, but 0.54 and 0.67 mV with 0.2 ns edges, and it remembered its last decision over 0.16 to 0.64 mV at tt. In the converter the model's threshold, taken from the comparator's own run, then missed the converter's, and model_agreement read 0.616 LSB at ff_hot. The stubs to a track at the top of a mirrored group passed under tracks that its mirror's stubs never met, the latch outputs sat beside CLKC on one side only, and the tail switch showed VDD to DP and TAIL to DN. Every mirror pair now shares one height split at the axis, with a second split height for nets that reach the other side. OA, OB, OUTP and OUTN cross once on metal 4 straps whose links are all equally long, and VDD shields separate the latch outputs from DP, DN and CLKC. The tail switch is two fingers with TAIL outside. At tt the threshold is 0.04 mV for both edges and the memory 0.03 mV, as on the schematic. At ff_hot the schematic itself remembers over 0.18 mV, and a DP and DN imbalance of about 0.07 fF leaves the 1 ns search at −0.167 mV.
