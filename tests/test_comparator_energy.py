@@ -45,6 +45,18 @@ def test_missing_tail_switch_fails():
         energy.roles(text)
 
 
+def test_tail_switch_in_two_fingers_is_one_part():
+    text = SCHEMATIC.replace(".ends", "XMTAIL2 TAIL CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5\n.ends")
+    _, parts = energy.roles(text)
+    assert len(parts["tail_switch"]) == 2
+
+
+def test_one_of_a_pair_missing_fails():
+    text = "\n".join(line for line in SCHEMATIC.splitlines() if not line.startswith("XM5 "))
+    with pytest.raises(energy.EnergyError, match="cross_nmos"):
+        energy.roles(text)
+
+
 def test_shorted_dummy_is_left_out():
     text = SCHEMATIC.replace(".ends", "XDUMMY TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=9 l=0.62\n.ends")
     _, parts = energy.roles(text)

@@ -15,7 +15,8 @@ INSTANCE = "xdut"
 PORT_NODES = ["inp", "inn", "clkc", "outp", "outn", "vdd", "vss"]
 PLATE = 4.7e-12
 
-# devices of each part, as the schematic has them
+# devices of each part, as the schematic has them; a drawing may split a
+# device into fingers, which count as a whole number of devices
 EXPECTED = {"tail_switch": 1, "latch_pmos": 2, "tail_reset": 1, "drains_reset": 2,
             "outputs_reset": 2, "cross_nmos": 2, "nor_nmos": 4}
 
@@ -67,8 +68,8 @@ def roles(text, name="tousar_comparator"):
             raise EnergyError(f"{fields[0]} joins {other} to VSS and is no part of the split")
         found[part].append((vector, other, "VSS"))
     for part, count in EXPECTED.items():
-        if len(found[part]) != count:
-            raise EnergyError(f"{len(found[part])} devices found for {part}, {count} expected")
+        if not found[part] or len(found[part]) % count:
+            raise EnergyError(f"{len(found[part])} devices found for {part}, a multiple of {count} expected")
     return ports, found
 
 
