@@ -1,8 +1,6 @@
 """Draws the comparator tousar_comparator as GDS with klayout.db."""
 
-import argparse
-import sys
-
+import kit
 from kit import Canvas, new_layout
 
 # Device geometry in um
@@ -360,12 +358,5 @@ def draw_wires(drawing, channels):
         drawing.canvas.label("met2", net, min(reach[(0, key)]), channels[0][key])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", help="GDS file to write")
-    args = parser.parse_args(argv)
-    build(args.output)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    kit.run(build, __doc__)
