@@ -13,47 +13,50 @@ Each run's summary, its figures and its CPU time go to build/crossings/BENCH.COR
 
 ## Results
 
-The block figures below are from the schematic netlists with the kit's sky130 models, junction areas and the estimated wire loads, and were run before the array was drawn, so the array is its schematic with estimated plate loads. The converter itself, on the extracted array with the logic co-simulated, was run at the two crossings where the block figures moved most (section Converter).
+The block figures below are from Magic's extractions of the drawn sampling gate, drivers, comparator and array, with the kit's sky130 models, on commit 26b4a41 (the sampling gate's and the driver's benches on commit 4714a2d, whose gate, driver and array are the same). The tables of the schematic blocks with estimated loads that came before are in the history of this file.
 
 Sampling gate, from switch_resistance (time constant including the 100 ohm source and the drivers' VCM gates, over 0.03 to 1.17 V) and hold_droop.
 
 | figure | ss_cold | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | plan |
 |---|---|---|---|---|---|
-| worst time constant (ns) | 4.62 | 1.50 | 3.12 | 1.61 | ≤ 5 |
-| time-constant spread (ns) | 2.99 | 0.34 | 2.02 | 0.17 | ≤ 2 |
-| worst resistance, 0 to 1.2 V (ohm) | 538 | 200 | 537 | 131 | |
-| hold droop, 4.6 us (LSB) | 0.012 | 0.196 | 0.016 | 0.113 | ≤ 0.25 |
-| sampling error off the line (LSB) | 0.56 | 0.49 | 0.80 | 0.53 | |
+| worst time constant (ns) | 4.92 | 1.62 | 3.41 | 1.69 | ≤ 5 |
+| time-constant spread (ns) | 3.20 | 0.37 | 2.22 | 0.18 | ≤ 2 |
+| worst resistance, 0 to 1.2 V (ohm) | 543 | 200 | 542 | 131 | |
+| gate's capacitance on a top plate (fF) | 31.3 | 29.7 | 31.3 | 28.8 | |
+| hold droop, 4.6 us (LSB) | 0.00002 | 0.183 | 0.00008 | 0.105 | ≤ 0.25 |
+| sampling error off the line (LSB) | 0.52 | 0.42 | 0.74 | 0.13 | |
 
 Array and drivers, from dac_settling, 208 ns after the clock edge.
 
 | figure | ss_cold | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | plan |
 |---|---|---|---|---|---|
-| 1 LSB (mV) | 2.283 | 2.260 | 2.253 | 2.288 | |
-| group 8 error (LSB) | 0.0030 | 0.0005 | 0.0032 | 0.0003 | ≤ 0.1 |
-| group 0 error (LSB) | 0.0011 | 0.00004 | 0.0008 | 0.0003 | ≤ 0.1 |
+| 1 LSB (mV) | 2.282 | 2.261 | 2.254 | 2.286 | |
+| group 8 error (LSB) | 0.0007 | 0.0011 | 0.0010 | 0.0008 | ≤ 0.1 |
+| group 0 error (LSB) | 0.0002 | 0.0002 | 0.0002 | 0.0001 | ≤ 0.1 |
+| driver's capacitance on a group's bottom plate (fF) | 39.9 | 60.8 | 39.9 | 58.5 | |
 
 Comparator, from comparator_decision, comparator_noise and kickback.
 
 | figure | ss_cold | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | target |
 |---|---|---|---|---|---|
-| decision time for ±0.23 mV (ns) | 78.0 | 9.33 | 78.0 | 5.15 | ≤ 150 (plan) |
-| energy a decision (pJ) | 0.383 | 0.408 | 0.383 | 0.684 | ≤ 0.5 (plan) |
-| input-referred noise, estimate from .noise (mV rms) | 0.376 | 0.268 | 0.376 | 0.239 | ≤ 0.8 (specification) |
-| threshold shift, array switched (mV) | −0.006 | −0.316 | −0.006 | 0.000 | |
+| decision time for ±0.23 mV (ns) | 134.8 | 12.5 | 134.8 | 6.8 | ≤ 150 (plan) |
+| energy a decision (pJ) | 0.491 | 0.555 | 0.491 | 0.914 | ≤ 0.5 (plan) |
+| input-referred noise, estimate from .noise (mV rms) | 0.382 | 0.323 | 0.382 | 0.289 | ≤ 0.8 (specification) |
+| threshold shift, array switched (mV) | 0.000 | −0.293 | 0.000 | 0.146 | |
 
-The decision and noise benches load the comparator with ideal capacitors, so their R and C crossings repeat the figures of ss_cold and ff_hot exactly.
+The decision and noise benches load the comparator with ideal capacitors, so their R and C crossings repeat the figures of ss_cold and ff_hot on the comparator's own extraction, which the R and C corners change only through its wiring.
 
 Every block works at every crossing, and the comparator's noise meets the specification's limit at each. The misses and the figures to watch are these.
 
-- The time-constant spread misses the plan's 2 ns at ss_cold (2.99 ns) and just misses it at ss_cold_low_rc (2.02 ns). This is the trade of the 44 um sampling PMOS, which halves its channel charge at the cost of spread (the sampling gate's design note). It was not changed.
-- The sampling error off the line grows to 0.80 LSB at ss_cold_low_rc, against 0.56 LSB at ss_cold. It is mostly the PMOS channel charge left on the plates as the gate opens, and the low-cap units are about two thirds of the high-cap ones, so the same charge moves the plates half as far again. At ss_cold that error goes with an endpoint-fit error of 0.43 LSB in the converter. If the endpoint-fit error scales with it, ss_cold_low_rc would read about 0.6 LSB against the specification's 1 LSB, but the converter was not run there.
-- The comparator's threshold moves by 0.32 mV (0.14 LSB) between every group at VCM and every group switched at ff_hot_low_supply, against under 0.02 mV at the other corners. The drivers' pull-up is matched to the pull-down so that the comparator's kick stays common mode. At 1.62 V the pull-down NMOS, whose gate swings to VDD, is weaker, while the LVT pull-up's drive is set by VREF, so part of the kick turns differential again. Scratch copies of that run gave −0.94 mV with a 0.8 um pull-down and +0.09 mV with 1.3 um. The pull-down stays at 1 um, because a wider one would move the balance at the other corners, and the convert and kickback benches would then have to be rerun at every corner.
-- The comparator's energy misses the plan's 0.5 pJ at ff_hot_high_rc as it does at ff_hot. The comparator's design note splits it by node (section Energy).
+- The time-constant spread misses the plan's 2 ns at ss_cold (3.20 ns) and at ss_cold_low_rc (2.22 ns), and the worst time constant at ss_cold, 4.92 ns, leaves 0.08 ns to the plan's 5 ns. This is the trade of the 44 um sampling PMOS, which halves its channel charge at the cost of spread (the sampling gate's design note). It was not changed.
+- The sampling error off the line is largest at ss_cold_low_rc, 0.74 LSB, against 0.52 LSB at ss_cold, for the reason given before: the PMOS channel charge left on the plates moves the smaller low-cap units further. The converter was not run there on the drawn blocks.
+- The comparator's decision at ss_cold takes 134.8 ns against the plan's 150 ns, with the drawn wiring on its nodes (78 ns on the schematic with estimated loads).
+- The comparator's energy misses the plan's 0.5 pJ at ff_hot_high_rc (0.914 pJ) and at ff_hot_low_supply (0.555 pJ). It is on the pending list with the ff_hot figure.
+- The comparator's threshold moves by 0.29 mV (0.13 LSB) between every group at VCM and every group switched at ff_hot_low_supply, as on the schematic (0.32 mV), for the reason given in the history of this file: at 1.62 V the pull-down NMOS is weaker than the LVT pull-up, so part of the kick turns differential.
 
 ## Converter
 
-`make crossings-convert` runs the convert bench at ss_cold_low_rc, where the sampling error grew, and at ff_hot_low_supply, where the kickback grew, on the extracted array with the logic co-simulated. The first runs were on commit 09fb081, before the SAR register was clock-gated by group. The later runs, at ff_hot_low_supply on commit c0ed3d3 and at ss_cold_low_rc on commit edfdcd1, have the clock-gated register and the convert bench as a command bench with the model's prediction. The two commits differ only in the flow's files.
+`make crossings-convert` runs the convert bench at ss_cold_low_rc, where the sampling error grew, and at ff_hot_low_supply, where the kickback grew, on the extracted array with the logic co-simulated. It has not been run on the drawn gate, drivers and comparator; the runs below had them as schematics. The first runs were on commit 09fb081, before the SAR register was clock-gated by group. The later runs, at ff_hot_low_supply on commit c0ed3d3 and at ss_cold_low_rc on commit edfdcd1, have the clock-gated register and the convert bench as a command bench with the model's prediction. The two commits differ only in the flow's files.
 
 | figure | ss_cold_low_rc, 09fb081 | ff_hot_low_supply, 09fb081 | ss_cold_low_rc, edfdcd1 | ff_hot_low_supply, c0ed3d3 | limit |
 |---|---|---|---|---|---|
@@ -69,15 +72,15 @@ At ff_hot_low_supply on 09fb081 the bench printed no figure, because in the fram
 
 ## CPU time
 
-One ngspice thread a run, user plus system time of the whole `signoff sim` call.
+One ngspice thread a run, user plus system time of the whole `signoff sim` call, with several of these runs and other simulations sharing the machine.
 
 | bench | ss_cold | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|
-| switch_resistance | 76 s | 57 s | 90 s | 56 s |
-| hold_droop | 94 s | 78 s | 72 s | 81 s |
-| dac_settling | 101 s | 90 s | 110 s | 83 s |
-| comparator_decision | 4 s | 5 s | 5 s | 5 s |
-| comparator_noise | 12 s | 11 s | 11 s | 12 s |
-| kickback | 127 s | 128 s | 127 s | 122 s |
+| switch_resistance | 112 s | 126 s | 93 s | 101 s |
+| hold_droop | 103 s | 89 s | 74 s | 75 s |
+| dac_settling | 145 s | 148 s | 146 s | 110 s |
+| comparator_decision | 4 s | 4 s | 4 s | 5 s |
+| comparator_noise | 11 s | 11 s | 12 s | 10 s |
+| kickback | 134 s | 107 s | 126 s | 104 s |
 
-The 24 runs took 1,556 s of CPU in all.
+The 24 runs took 1,854 s of CPU in all. hold_droop now integrates with gear at reltol 1e-4 (the failure log).
