@@ -256,5 +256,7 @@ pending list.
        balanced fit by 0.10 LSB, and the agreement falls from 0.286 to 0.134
        LSB (convert bench at tt, schematic blocks and extracted array).
      - The convert bench, which prints both bends beside the agreement row,
-       and make convert-between, nine other inputs at every corner (the record
-       of runs).
+       and make convert-between, nine other inputs at every corner, which read
+       0.194, 0.253 and 0.250 LSB at tt, ss_cold and ff_hot where the
+       held-voltage fit would have read 0.783, 0.746 and 0.840 LSB (commit
+       4714a2d, extracted array, gate and driver, the record of runs).

@@ -4,6 +4,18 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 ## Fourth round: the drawn blocks and the model's repairs
 
+### The redrawn comparator in the converter
+
+The comparator's wiring was redrawn with mirror nets split at the axis, OA, OB, OUTP and OUTN crossing once on metal 4 straps, and VDD shields between the latch outputs and DP, DN and CLKC (the failure log). `signoff run signoff/tousar_comparator.toml -j 2` ended SIGNOFF PASS with a worst offset of 8.33 mV over 30 seeds at tt (sample sigma 2.74 mV) and noise of 0.239, 0.382 and 0.289 mV rms, in 154 s of CPU, with Magic's extraction and the match 1.4 s and DRC with LVS 5.7 s. With no mismatch comparator_offset read 0.042, 0.073 and −0.167 mV at tt, ss_cold and ff_hot, and a copy of the deck with 0.2 ns clock edges 0.067, 0.073 and 0.011 mV. benches/comparator_memory.sp (`signoff sim benches/characterise.toml comparator_memory`) read thresholds after a high and after a low decision 0.030, 0.002 and 0.154 mV apart at tt, ss_cold and ff_hot (15 s of CPU each); the schematic's own is 0.178 mV at ff_hot.
+
+With the comparator's layout listed in signoff/tousar.toml (commit 26b4a41), `signoff sim` of convert and model at each corner, six runs at a time:
+
+| corner | model_agreement (LSB) | dc_endpoint_error (LSB) | convert CPU (s) | SNDR (dB) | model threshold (mV) | decision noise, estimate (mV rms) | model CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.236 | 0.295 | 427 | 59.89 | 0.042 | 0.267 | 87 |
+| ss_cold | 0.152 | 0.448 | 477 | 58.37 | 0.073 | 0.397 | 88 |
+| ff_hot | 0.223 | 0.593 | 461 | 60.30 | −0.167 | 0.320 | 89 |
+
 ### The converter on the drawn array, gate and driver
 
 `signoff run signoff/tousar.toml` on commit 4714a2d, in the working tree while other runs shared the machine (load about 12 on 8 cores), ended SIGNOFF PASS with 17 of 17 rows and 6 of 6 planted faults caught. The array, the sampling gate and the drivers were extracted and the comparator was its schematic. The rows took 1,266 s of wall time and the faults 246 s, and the whole call 25 minutes 12 seconds and 7,333 s of CPU (7,268 s user and 65 s system). The contention inflated the CPU, so the timed CI run below is the budget's figure.
