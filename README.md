@@ -20,24 +20,24 @@ The input is sampled on the top plates of two binary arrays of 512 cap_mim_m3_1 
 
 The capacitor array, the sampling gate, the bottom-plate driver and the comparator are drawn (layout/), each DRC clean in Magic and KLayout and matched in netgen by a configuration of its own, and every converter bench simulates Magic's extraction of all four. The wiring between the blocks is still an estimate until the macro is assembled. In convert and testmode the synthesised logic runs in Icarus through ngspice's d_cosim, with every kit cell at a boundary to an analog block kept as extracted transistors. The power bench runs every logic cell as transistors. SNDR and DNL come from the error and energy model (doc/model.md), which takes the extracted array's capacitances and block runs at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient.
 
-The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs in doc/ gives the commit, the CPU time and the main figures of each. The converter's figures come from the timed CI run of commit CICOMMIT, whose `make check` took CICPU s of CPU in all against the budget of 10,000 s. The datasheet (doc/datasheet.md) has every figure with its source and run, and the main curves.
+The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs in doc/ gives the commit, the CPU time and the main figures of each. Every figure in the table comes from the timed CI run of commit 26b4a41, whose `.ci/run` took 16 minutes and 4,856 s of CPU in all against the budget of 10,000 s. The datasheet (doc/datasheet.md) has every figure with its source and run, and the main curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted blocks | convert, CI of commit CICOMMIT |
-| endpoint-fit error, resolved codes (LSB) | 0.325 | 0.455 | 0.590 | 1 | extracted blocks | convert, CI of commit CICOMMIT |
-| model against transistors, DC code errors (LSB) | 0.251 | 0.345 | 0.298 | 0.5 | extracted blocks and model | convert, CI of commit CICOMMIT |
-| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.8 | 58.3 | 60.3 | 56 at the worst corner (stretch 59) | model on the extracted blocks | model, CI of commit CICOMMIT |
-| DNL, worst of 200 mismatch draws (LSB) | 0.150 | 0.138 | 0.165 | 0.6 | model on the extracted array | model, CI of commit CICOMMIT |
-| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.031 | 0.031 | 0.5 | extracted blocks | testmode, CI of commit CICOMMIT |
-| total power at 200 kS/s (uW) | 6.254 | | | 10 (stretch 6, missed) | extracted blocks | power, CI of commit CICOMMIT |
-| VREF energy against the model's closed form (%) | 5.53 | | | 15 | extracted blocks and model | power, CI of commit CICOMMIT |
-| routed logic: violations, worst setup and hold slack (ns) | 0, 55.570, 0.125 | | | 0, ≥ 0, ≥ 0 | layout of the logic, worst of the slow and fast corners, 5% derate | flow, CI of commit CICOMMIT |
-| comparator offset, worst of 30 seeds (mV) | 6.67 | | | 10 | extracted comparator | signoff/tousar_comparator.toml, CI of commit CICOMMIT |
-| comparator noise, estimate (mV rms) | 0.230 | 0.370 | 0.281 | 0.8 | extracted comparator | signoff/tousar_comparator.toml, CI of commit CICOMMIT |
-| held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI of commit CICOMMIT |
-| driver settling, group 8, worst of the moves (LSB) | 2.0e-12 | 8.6e-5 | 8.6e-5 | 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI of commit CICOMMIT |
-| array DNL without mismatch (LSB) | 0.076 | 0.063 | 0.092 | 0.6 | extracted array | signoff/tousar_cdac.toml, CI of commit CICOMMIT |
+| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted blocks | convert, CI of commit 26b4a41 |
+| endpoint-fit error, resolved codes (LSB) | 0.295 | 0.448 | 0.593 | 1 | extracted blocks | convert, CI of commit 26b4a41 |
+| model against transistors, DC code errors (LSB) | 0.236 | 0.152 | 0.223 | 0.5 | extracted blocks and model | convert, CI of commit 26b4a41 |
+| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.9 | 58.4 | 60.3 | 56 at the worst corner (stretch 59) | model on the extracted blocks | model, CI of commit 26b4a41 |
+| DNL, worst of 200 mismatch draws (LSB) | 0.150 | 0.138 | 0.165 | 0.6 | model on the extracted array | model, CI of commit 26b4a41 |
+| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.344 | 0.031 | 0.5 | extracted blocks | testmode, CI of commit 26b4a41 |
+| total power at 200 kS/s (uW) | 6.736 | | | 10 (stretch 6, missed) | extracted blocks | power, CI of commit 26b4a41 |
+| VREF energy against the model's closed form (%) | 5.64 | | | 15 | extracted blocks and model | power, CI of commit 26b4a41 |
+| routed logic: violations, worst setup and hold slack (ns) | 0, 55.570, 0.125 | | | 0, ≥ 0, ≥ 0 | layout of the logic, worst of the slow and fast corners, 5% derate | flow, CI of commit 26b4a41 |
+| comparator offset, worst of 30 seeds (mV) | 8.33 | | | 10 | extracted comparator | comparator_offset, CI of commit 26b4a41 |
+| comparator noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | 0.8 | extracted comparator | comparator_noise, CI of commit 26b4a41 |
+| held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI of commit 26b4a41 |
+| driver settling, group 8, worst of the moves (LSB) | 2.0e-12 | 8.6e-5 | 8.6e-5 | 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI of commit 26b4a41 |
+| array DNL without mismatch (LSB) | 0.076 | 0.063 | 0.092 | 0.6 | extracted array | signoff/tousar_cdac.toml, CI of commit 26b4a41 |
 
 ![Layout of the capacitor array](doc/layout_cdac.png)
 

@@ -45,28 +45,28 @@ VREF is 1.2 V through 50 Ω and VCM 0.6 V through 200 Ω at every corner. The in
 
 ## Performance
 
-The source column says what was simulated. Extracted means Magic's extraction of the drawn layout, and every converter bench simulates the extracted array, sampling gate, drivers and comparator, with estimated wiring between them until the macro is assembled. Model means the error and energy model (doc/model.md) with block runs on the same netlists at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. Each run is `signoff sim signoff/tousar.toml BENCH --corner CORNER` unless another configuration is named, and the record of runs gives the commit and CPU of each. CI means the timed CI run of commit CICOMMIT.
+The source column says what was simulated. Extracted means Magic's extraction of the drawn layout, and every converter bench simulates the extracted array, sampling gate, drivers and comparator, with estimated wiring between them until the macro is assembled. Model means the error and energy model (doc/model.md) with block runs on the same netlists at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. Each run is `signoff sim signoff/tousar.toml BENCH --corner CORNER` unless another configuration is named, and the record of runs gives the commit and CPU of each. CI means the timed CI run of commit 26b4a41.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
 | good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted blocks | convert, CI |
-| endpoint-fit error of the resolved codes (LSB) | 0.325 | 0.455 | 0.590 | ≤ 1 | extracted blocks | convert, CI |
-| model against transistors, code errors (LSB) | 0.251 | 0.345 | 0.298 | ≤ 0.5 | extracted blocks and model | convert, CI |
-| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.8 | 58.3 | 60.3 | ≥ 56 (stretch 59, missed at ss_cold) | model | model, CI |
+| endpoint-fit error of the resolved codes (LSB) | 0.295 | 0.448 | 0.593 | ≤ 1 | extracted blocks | convert, CI |
+| model against transistors, code errors (LSB) | 0.236 | 0.152 | 0.223 | ≤ 0.5 | extracted blocks and model | convert, CI |
+| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.9 | 58.4 | 60.3 | ≥ 56 (stretch 59, missed at ss_cold) | model | model, CI |
 | DNL, worst of 200 mismatch draws (LSB) | 0.150 | 0.138 | 0.165 | ≤ 0.6 | model | model, CI |
 | DNL of the array without mismatch (LSB) | 0.076 | 0.063 | 0.092 | ≤ 0.6 | extracted array | signoff/tousar_cdac.toml cdac_weights, CI |
-| full scale, differential (V) | ±1.166 | ±1.170 | ±1.161 | | model | model, CI |
-| clip margin of the −0.5 dBFS sine (mV) | 65.2 | 65.5 | 64.9 | | model | model, CI |
-| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.031 | 0.031 | ≤ 0.5 | extracted blocks | testmode, CI |
-| comparator noise, estimate (mV rms) | CNT | CNS | CNF | ≤ 0.8 | extracted comparator | comparator_noise, CI |
-| comparator offset, worst of 30 seeds (mV) | COFF | | | ≤ 10 | extracted comparator | comparator_offset, CI |
+| full scale, differential (V) | ±1.165 | ±1.170 | ±1.160 | | model | model, CI |
+| clip margin of the −0.5 dBFS sine (mV) | 65.1 | 65.4 | 64.7 | | model | model, CI |
+| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.344 | 0.031 | ≤ 0.5 | extracted blocks | testmode, CI |
+| comparator noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | ≤ 0.8 | extracted comparator | comparator_noise, CI |
+| comparator offset, worst of 30 seeds (mV) | 8.33 | | | ≤ 10 | extracted comparator | comparator_offset, CI |
 | held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | ≤ 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI |
 | driver settling, group 8, worst of the moves (LSB of one side) | 2.0e-12 | 8.6e-5 | 8.6e-5 | ≤ 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI |
 | sampled charge noise, estimate (mV rms) | 0.040 | 0.032 | 0.049 | | model, from each top plate's held capacitance | model, CI |
-| array bounce at each decision, estimate (mV rms) | 0.123 | 0.110 | 0.140 | | model, .noise with the gate off | model, CI |
-| total power at 200 kS/s (uW) | 6.254 | | | ≤ 10 (stretch 6, missed by 0.254) | extracted blocks | power, CI |
-| of which the logic (uW) | 4.015 | | | | extracted blocks | power, CI |
-| VREF energy against the model's closed form (%) | 5.53 | | | ≤ 15 | extracted blocks and model | power, CI |
+| array bounce at each decision, estimate (mV rms) | 0.120 | 0.107 | 0.138 | | model, .noise with the gate off | model, CI |
+| total power at 200 kS/s (uW) | 6.736 | | | ≤ 10 (stretch 6, missed by 0.736) | extracted blocks | power, CI |
+| of which the logic (uW) | 4.136 | | | | extracted blocks | power, CI |
+| VREF energy against the model's closed form (%) | 5.64 | | | ≤ 15 | extracted blocks and model | power, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and gate netlist | logic, CI |
 | routed logic: violations after routing | 0 | | | 0 | layout of the logic, slow and fast corners | flow, CI |
 | routed logic: worst setup slack (ns) | 55.570 | | | ≥ 0 | layout of the logic, worst of slow and fast, 5% derate | flow, CI |
@@ -78,9 +78,9 @@ The source column says what was simulated. Extracted means Magic's extraction of
 | unit capacitance (fF) | 9.245 | 11.239 | 7.517 | | kit model | model, CI |
 | top-plate parasitic of the array a side (fF) | 43.1 | 43.1 | 43.1 | | extracted | signoff/tousar_cdac.toml cdac_weights, commit b374aac |
 
-The limits are the specification's rows. SNDR and DNL are judged at the worst corner, the comparator offset and power at tt, and the others at every corner. The SNDR record takes the first mismatch draw, the sampled charge noise once a sample, the comparator noise with the array's bounce at each decision, all as seeded Gaussian draws, and the sampling gate's measured tracking error. The stretch SNDR of 59 dB is missed at ss_cold, the corner with the largest comparator noise estimate. The stretch power of 6 uW is missed by the logic. The driver's settling is read in units of group 8's one-sided step over 256, half the converter's LSB. The comparator's decision time is for ±0.23 mV taken about zero, outside its threshold with no mismatch (0.04, 0.07 and −0.17 mV at tt, ss_cold and ff_hot) and outside the band over which it remembers its last decision (at most 0.15 mV wide, at ff_hot, against 0.18 mV on the schematic).
+The limits are the specification's rows. SNDR and DNL are judged at the worst corner, the comparator offset and power at tt, and the others at every corner. The SNDR record takes the first mismatch draw, the sampled charge noise once a sample, the comparator noise with the array's bounce at each decision, all as seeded Gaussian draws, and the sampling gate's measured tracking error. The stretch SNDR of 59 dB is missed at ss_cold, the corner with the largest comparator noise estimate. The stretch power of 6 uW is missed. The logic draws 4.136 uW, and the drawn comparator's wiring raised the VDD supply from 1.654 uW (with the comparator's schematic, commit 4714a2d) to 2.017 uW. The test-mode transition at T(768) moved by 0.344 LSB at ss_cold on the drawn blocks, against 0.031 LSB before; the row is met, and the cause has not been looked into yet. The driver's settling is read in units of group 8's one-sided step over 256, half the converter's LSB. The comparator's decision time is for ±0.23 mV taken about zero, outside its threshold with no mismatch (0.04, 0.07 and −0.17 mV at tt, ss_cold and ff_hot) and outside the band over which it remembers its last decision (at most 0.15 mV wide, at ff_hot, against 0.18 mV on the schematic).
 
-The flow's rows are the worst of the kit's slow and fast Liberty corners, whatever the bench's corner. The power bench simulates the synthesised logic, which has no clock tree. The routed block adds nine clkbuf_4, and OpenSTA estimates the routed logic at 4.59 uW at tt with each gated clock at its rate in a conversion, against the 3.93 uW of logic supply that the power bench measured before the driver was drawn. The nine tree buffers with their wires take about 1.2 uW of that estimate (doc/flow.md). These are estimates, not simulations.
+The flow's rows are the worst of the kit's slow and fast Liberty corners, whatever the bench's corner. The power bench simulates the synthesised logic, which has no clock tree. The routed block adds nine clkbuf_4, and OpenSTA estimates the routed logic at 4.59 uW at tt with each gated clock at its rate in a conversion, against the 3.93 uW of logic supply that the power bench measured before the blocks were drawn. The nine tree buffers with their wires take about 1.2 uW of that estimate (doc/flow.md). These are estimates, not simulations.
 
 ## Curves
 

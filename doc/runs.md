@@ -4,6 +4,28 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 ## Fourth round: the drawn blocks and the model's repairs
 
+### CI, timed
+
+.ci/run on a clean clone of commit 26b4a41 with an empty HOME, under the shell's `time`, with nothing else of ours running on the 8-core machine: 314 tests passed, and `signoff run` ended SIGNOFF PASS on signoff/tousar.toml (17 of 17 rows, 6 of 6 planted faults caught), signoff/tousar_cdac.toml, signoff/tousar_comparator.toml (its layout fault caught), signoff/tousar_driver.toml and signoff/tousar_sample.toml. The clone has no ../shared/lock, so signoff noted the lock check as not applicable there. It took 15 minutes 58 seconds and 4,856 s of CPU (4,790 s user and 66 s system) against the budget of 10,000 s. The converter's benches simulated the extracted array, sampling gate, drivers and comparator.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| function (good codes) | 9 | 9 | 9 | 9 |
+| dc_endpoint_error (LSB) | 0.295 | 0.448 | 0.593 | 1 |
+| model_agreement (LSB) | 0.236 | 0.152 | 0.223 | 0.5 |
+| testmode_transitions (LSB) | 0.031 | 0.344 | 0.031 | 0.5 |
+| comparator_noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | 0.8 |
+| comparator_offset, worst of 30 seeds (mV) | 8.33 (sample 1) | | | 10 |
+| sndr (dB) | 59.89 | 58.37 | 60.30 | 56 (stretch 59) |
+| dnl, worst of 200 draws (LSB) | 0.150 | 0.138 | 0.165 | 0.6 |
+| total_power (uW) | 6.736 (VDD 2.017, logic 4.136, VREF 0.594) | | | 10 (stretch 6) |
+| vref_energy (%) | 5.64 | | | 15 |
+| sample_endpoint_error (LSB), signoff/tousar_sample.toml | 0.326 | 0.448 | 0.196 | 1 |
+| driver_settling (LSB of one side), signoff/tousar_driver.toml | 2.0e-12 | 8.6e-5 | 8.6e-5 | 0.1 |
+| array_dnl (LSB), signoff/tousar_cdac.toml | 0.076 | 0.063 | 0.092 | 0.6 |
+
+Codes of the convert bench: 71 181 292 402 512 622 733 843 953 at tt, 75 184 294 403 512 621 731 840 949 at ss_cold and 67 178 289 401 512 624 735 847 957 at ff_hot. The model's bends from the endpoint line were 0.653 (held fit) and 0.183 LSB (balanced fit) at tt, 0.796 and 0.522 at ss_cold and 0.189 and 0.769 at ff_hot. The testmode transition at T(768) at ss_cold moved from 0.031 to 0.344 LSB with the drawn blocks (T(513) 0.094 LSB); the row holds, and the cause has not been looked into. ngspice's own count of transient time: convert 304 to 372 s a corner with its balance run 40 to 45 s, testmode 606 to 649 s and power 608 s. signoff gave the rows of signoff/tousar.toml 682 s and its faults 203 s of wall time.
+
 ### The redrawn comparator in the converter
 
 The comparator's wiring was redrawn with mirror nets split at the axis, OA, OB, OUTP and OUTN crossing once on metal 4 straps, and VDD shields between the latch outputs and DP, DN and CLKC (the failure log). `signoff run signoff/tousar_comparator.toml -j 2` ended SIGNOFF PASS with a worst offset of 8.33 mV over 30 seeds at tt (sample sigma 2.74 mV) and noise of 0.239, 0.382 and 0.289 mV rms, in 154 s of CPU, with Magic's extraction and the match 1.4 s and DRC with LVS 5.7 s. With no mismatch comparator_offset read 0.042, 0.073 and −0.167 mV at tt, ss_cold and ff_hot, and a copy of the deck with 0.2 ns clock edges 0.067, 0.073 and 0.011 mV. benches/comparator_memory.sp (`signoff sim benches/characterise.toml comparator_memory`) read thresholds after a high and after a low decision 0.030, 0.002 and 0.154 mV apart at tt, ss_cold and ff_hot (15 s of CPU each); the schematic's own is 0.178 mV at ff_hot.
