@@ -31,7 +31,7 @@ The input pair is larger than the 7 um² of the plan. The kit's 5.86 mV·um is t
 
 ## Results
 
-Every figure below is from the schematic, with the kit's sky130 models, junction areas on every device and the wire loads in the netlist as estimates. The benches drive CLKC through 50 Ω with 1 ns edges, each input through 100 Ω onto a 4.7 pF top plate, and load each output with 5 fF (2 fF of D pin from the tt Liberty and 3 fF of wire). Runs were made with `signoff sim -j 2` on the configuration named.
+Every figure in this section is from the schematic as it was before the comparator was drawn, with the kit's sky130 models, junction areas on every device and estimated wire loads. The section on the layout gives the figures of the extraction, which every converter bench now simulates. The benches drive CLKC through 50 Ω with 1 ns edges, each input through 100 Ω onto a 4.7 pF top plate, and load each output with 5 fF (2 fF of D pin from the tt Liberty and 3 fF of wire). Runs were made with `signoff sim -j 2` on the configuration named.
 
 | figure | tt | ss_cold | ff_hot | target | run |
 |---|---|---|---|---|---|
