@@ -257,6 +257,6 @@ pending list.
        LSB (convert bench at tt, schematic blocks and extracted array).
      - The convert bench, which prints both bends beside the agreement row,
        and make convert-between, nine other inputs at every corner, which read
-       0.194, 0.253 and 0.250 LSB at tt, ss_cold and ff_hot where the
-       held-voltage fit would have read 0.783, 0.746 and 0.840 LSB (commit
-       4714a2d, extracted array, gate and driver, the record of runs).
+       0.246, 0.312 and 0.295 LSB at tt, ss_cold and ff_hot where the
+       held-voltage fit would have read 0.847, 0.793 and 0.708 LSB (commit
+       26b4a41, every block extracted, the record of runs).

@@ -30,7 +30,7 @@ with p and q cubics. p carries the gate's gain, offset and charge injection, and
 
 A held voltage is not quite what a conversion balances. We first fitted the DC conversions' p to the six held inputs of the gain run, and the model's code errors then bent away from the endpoint line by about 0.27 LSB at a quarter and three quarters of full scale, while the transistors' stayed within 0.06 LSB. The balance run shows why. It holds ten inputs at the centres of codes that no bench converts, each placed by the held-voltage fit, and forces each frame's decisions to its code. If the held voltage were what the conversion balances, every frame would end half a unit step from zero. At tt they end off by +0.54 LSB at code 20, −0.27 LSB at code 230, +0.26 LSB at code 793 and −0.54 LSB at code 1003, a gain term with a cubic of the opposite sign to the held voltages' own. The gain run hints at the cause: the nine groups together move the top plates by 1.1648 V from ±0.95 V, 1.1642 V from ±0.45 V and 1.1652 V from ±0.1 V, so the array's steps depend on where the top plates sit, as they would with a nonlinear capacitance on them (the comparator's input and the gate's junctions). We have not run a separate test of that cause.
 
-The DC transfer is therefore fitted to what the balance run's conversions balance: the residue before the last decision less the model's own moves for the code. The convert bench prints the distance of both fits from their endpoint line at a quarter and three quarters of full scale (model_held_bend_lsb and model_balanced_bend_lsb), 0.73 and 0.10 LSB at tt over the full-scale span, and with the balanced fit the agreement at tt fell from 0.286 to 0.134 LSB (`signoff sim signoff/tousar.toml convert --corner tt`, schematic blocks and extracted array). make convert-between converts nine other inputs (benches/between_codes.sp) at every corner and prints the same figures; its results are in the record of runs.
+The DC transfer is therefore fitted to what the balance run's conversions balance: the residue before the last decision less the model's own moves for the code. The convert bench prints the distance of both fits from their endpoint line at a quarter and three quarters of full scale (model_held_bend_lsb and model_balanced_bend_lsb), 0.73 and 0.10 LSB at tt over the full-scale span, and with the balanced fit the agreement at tt fell from 0.286 to 0.134 LSB (`signoff sim signoff/tousar.toml convert --corner tt`, schematic blocks and extracted array). make convert-between converts nine other inputs (benches/between_codes.sp) at every corner and prints the same figures. On every block drawn it read 0.246, 0.312 and 0.295 LSB of agreement at tt, ss_cold and ff_hot, where the held-voltage fit would have read 0.847, 0.793 and 0.708 LSB (the record of runs).
 
 The coherent record still uses the sampling run's held-voltage p, so the SNDR carries the held voltage's bend, which makes it pessimistic by an amount we have not measured.
 

@@ -26,6 +26,18 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 Codes of the convert bench: 71 181 292 402 512 622 733 843 953 at tt, 75 184 294 403 512 621 731 840 949 at ss_cold and 67 178 289 401 512 624 735 847 957 at ff_hot. The model's bends from the endpoint line were 0.653 (held fit) and 0.183 LSB (balanced fit) at tt, 0.796 and 0.522 at ss_cold and 0.189 and 0.769 at ff_hot. The testmode transition at T(768) at ss_cold moved from 0.031 to 0.344 LSB with the drawn blocks (T(513) 0.094 LSB); the row holds, and the cause has not been looked into. ngspice's own count of transient time: convert 304 to 372 s a corner with its balance run 40 to 45 s, testmode 606 to 649 s and power 608 s. signoff gave the rows of signoff/tousar.toml 682 s and its faults 203 s of wall time.
 
+### Nine other inputs, every block drawn
+
+`make convert-between` on commit 26b4a41, with the extracted array, gate, drivers and comparator, three corners at a time and nothing else running:
+
+| corner | codes | agreement, balanced fit (LSB) | agreement, held-voltage fit (LSB) | endpoint-fit error (LSB) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 126 237 347 457 567 677 788 898 1008 | 0.246 | 0.847 | 0.377 | 398 |
+| ss_cold | 129 239 349 458 567 676 785 895 1005 | 0.312 | 0.793 | 0.350 | 416 |
+| ff_hot | 122 233 345 456 568 680 791 902 1013 | 0.295 | 0.708 | 0.784 | 408 |
+
+The held-voltage column was computed afterwards from the same records by the scratch script described below.
+
 ### The redrawn comparator in the converter
 
 The comparator's wiring was redrawn with mirror nets split at the axis, OA, OB, OUTP and OUTN crossing once on metal 4 straps, and VDD shields between the latch outputs and DP, DN and CLKC (the failure log). `signoff run signoff/tousar_comparator.toml -j 2` ended SIGNOFF PASS with a worst offset of 8.33 mV over 30 seeds at tt (sample sigma 2.74 mV) and noise of 0.239, 0.382 and 0.289 mV rms, in 154 s of CPU, with Magic's extraction and the match 1.4 s and DRC with LVS 5.7 s. With no mismatch comparator_offset read 0.042, 0.073 and −0.167 mV at tt, ss_cold and ff_hot, and a copy of the deck with 0.2 ns clock edges 0.067, 0.073 and 0.011 mV. benches/comparator_memory.sp (`signoff sim benches/characterise.toml comparator_memory`) read thresholds after a high and after a low decision 0.030, 0.002 and 0.154 mV apart at tt, ss_cold and ff_hot (15 s of CPU each); the schematic's own is 0.178 mV at ff_hot.
