@@ -1,21 +1,9 @@
 Tousar model block run: array, sampling gate, drivers and comparator with fixed decisions
 
-.param tclk = {1 / 2.4e6}
-.param tfirst = {tclk / 2}
-.param tframe = {12 * tclk}
-.param tdq = 0.35n
-.param tedge = 0.2n
+.include benches/model_frame.sp
 
 * six frames, decisions all high in even frames and all low in odd ones
 * The inputs vid0 to vid5 are set by model/blocks.py, which fits against them.
-
-* supplies and references through their source impedances
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
-Vvref vref_source 0 {vref}
-Rvref vref_source vref 50
-Vvcm vcm_source 0 {vcm}
-Rvcm vcm_source vcm 200
 
 * inputs, each changed half way through the frame before, 100 ohm a side
 .param tchange = {tfirst - 6 * tclk}
@@ -34,23 +22,7 @@ Vinn inn_source 0 pwl(0 {vcm - vid0 / 2}
 + {tchange + 5 * tframe} {vcm - vid4 / 2} {tchange + 5 * tframe + 10n} {vcm - vid5 / 2})
 Rinn inn_source vinn 100
 
-* SAMPLE as its register drives it, high from R0 to R2 of each frame
-Vsample sample_source 0 pulse({vdd} 0 {tfirst + 2 * tclk + tdq} {tedge} {tedge} {10 * tclk - tedge} {tframe})
-Rsample sample_source sample 50
-
-* CLKC, low while CLK is low in cycles 2 to 11, from the frame's R0 plus one edge
-Vclkc clkc_source 0 pwl(0 {vdd}
-+ {2.5 * tclk - 1n} {vdd} {2.5 * tclk} 0 {3 * tclk - 1n} 0 {3 * tclk} {vdd}
-+ {3.5 * tclk - 1n} {vdd} {3.5 * tclk} 0 {4 * tclk - 1n} 0 {4 * tclk} {vdd}
-+ {4.5 * tclk - 1n} {vdd} {4.5 * tclk} 0 {5 * tclk - 1n} 0 {5 * tclk} {vdd}
-+ {5.5 * tclk - 1n} {vdd} {5.5 * tclk} 0 {6 * tclk - 1n} 0 {6 * tclk} {vdd}
-+ {6.5 * tclk - 1n} {vdd} {6.5 * tclk} 0 {7 * tclk - 1n} 0 {7 * tclk} {vdd}
-+ {7.5 * tclk - 1n} {vdd} {7.5 * tclk} 0 {8 * tclk - 1n} 0 {8 * tclk} {vdd}
-+ {8.5 * tclk - 1n} {vdd} {8.5 * tclk} 0 {9 * tclk - 1n} 0 {9 * tclk} {vdd}
-+ {9.5 * tclk - 1n} {vdd} {9.5 * tclk} 0 {10 * tclk - 1n} 0 {10 * tclk} {vdd}
-+ {10.5 * tclk - 1n} {vdd} {10.5 * tclk} 0 {11 * tclk - 1n} 0 {11 * tclk} {vdd}
-+ {11.5 * tclk - 1n} {vdd} {11.5 * tclk} 0 {12 * tclk - 1n} 0 {12 * tclk} {vdd}) r=0 td={tfirst + 1n}
-Rclkc clkc_source clkc 50
+.include benches/model_decisions.sp
 
 * group g moves at R(11 - g) and returns to VCM at the next R0
 .param tset8 = {tfirst + 3 * tclk + tdq}
@@ -80,13 +52,6 @@ Vup3 up3 0 pulse(0 {vdd} {tset3 + tframe} {tedge} {tedge} {4 * tclk} {2 * tframe
 Vup2 up2 0 pulse(0 {vdd} {tset2 + tframe} {tedge} {tedge} {3 * tclk} {2 * tframe})
 Vup1 up1 0 pulse(0 {vdd} {tset1 + tframe} {tedge} {tedge} {2 * tclk} {2 * tframe})
 Vup0 up0 0 pulse(0 {vdd} {tset0 + tframe} {tedge} {tedge} {1 * tclk} {2 * tframe})
-
-.include analog/tousar.spice
-Xanalog vdd vss vref vcm vinp vinn sample clkc cmp
-+ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tousar_analog
-
-* D pin of the register that reads the decision
-Ccmp cmp 0 2f
 
 * one array unit on a ramp, for the unit capacitance of this corner
 Vunit_ramp unit_top 0 pwl(0 0 1u 1)

@@ -1,33 +1,17 @@
 Tousar model block run: the sampling gate on its real load, holding a near-Nyquist sine
 
-.param tclk = {1 / 2.4e6}
-.param tfirst = {tclk / 2}
-.param tframe = {12 * tclk}
-.param tdq = 0.35n
-.param tedge = 0.2n
+.include benches/model_frame.sp
 
 * -0.5 dB of a 1.165 V full scale at 15/32 of 200 kS/s, so that 32 frames hold
 * 32 phases spread evenly over the sine
 .param amplitude = 1.0998
 .param fin = {15 / 32 / tframe}
 
-* supplies and references through their source impedances
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
-Vvref vref_source 0 {vref}
-Rvref vref_source vref 50
-Vvcm vcm_source 0 {vcm}
-Rvcm vcm_source vcm 200
-
 * the sine, 100 ohm a side
 Vinp inp_source 0 sin({vcm} {amplitude / 2} {fin})
 Rinp inp_source vinp 100
 Vinn inn_source 0 sin({vcm} {-amplitude / 2} {fin})
 Rinn inn_source vinn 100
-
-* SAMPLE as its register drives it, high from R0 to R2 of each frame
-Vsample sample_source 0 pulse({vdd} 0 {tfirst + 2 * tclk + tdq} {tedge} {tedge} {10 * tclk - tedge} {tframe})
-Rsample sample_source sample 50
 
 * comparator held in reset and every bottom plate at VCM, as up to the first evaluation
 Vclkc clkc 0 {vdd}

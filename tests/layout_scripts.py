@@ -4,6 +4,8 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 FOLDER = Path(__file__).parents[1] / "layout"
 sys.path.insert(0, str(FOLDER))
 
@@ -13,3 +15,12 @@ def load(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def drawn(module, folder):
+    """The layout that a script's build writes into FOLDER, read back."""
+    path = folder / f"{module.__name__.removesuffix('_layout')}.gds"
+    module.build(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout

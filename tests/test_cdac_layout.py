@@ -32,11 +32,7 @@ def test_groups_share_the_centre_of_the_side(group):
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "tousar_cdac.gds"
-    drawing.build(str(path))
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return layout_scripts.drawn(drawing, tmp_path_factory.mktemp("layout"))
 
 
 def test_units_and_ring_are_all_drawn(gds):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from tousar import comparator_energy as energy
+from tousar.waves import WaveformError
 
 ROOT = Path(__file__).parents[1]
 SCHEMATIC = (ROOT / "analog/tousar_comparator.spice").read_text()
@@ -39,9 +40,10 @@ def test_schematic_devices_found_by_their_nets():
     assert parts["tail_reset"] == [("@m.xdut.xmrt.msky130_fd_pr__nfet_01v8[id]", "TAIL", "VSS")]
 
 
-def test_missing_tail_switch_fails():
-    text = "\n".join(line for line in SCHEMATIC.splitlines() if not line.startswith("XMTAIL"))
-    with pytest.raises(energy.EnergyError, match="tail_switch"):
+@pytest.mark.parametrize("device, part", [("XMTAIL ", "tail_switch"), ("XM5 ", "cross_nmos")])
+def test_a_missing_device_fails(device, part):
+    text = "\n".join(line for line in SCHEMATIC.splitlines() if not line.startswith(device))
+    with pytest.raises(energy.EnergyError, match=part):
         energy.roles(text)
 
 
@@ -49,12 +51,6 @@ def test_tail_switch_in_two_fingers_is_one_part():
     text = SCHEMATIC.replace(".ends", "XMTAIL2 TAIL CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5\n.ends")
     _, parts = energy.roles(text)
     assert len(parts["tail_switch"]) == 2
-
-
-def test_one_of_a_pair_missing_fails():
-    text = "\n".join(line for line in SCHEMATIC.splitlines() if not line.startswith("XM5 "))
-    with pytest.raises(energy.EnergyError, match="cross_nmos"):
-        energy.roles(text)
 
 
 def test_shorted_dummy_is_left_out():
@@ -109,7 +105,7 @@ def test_short_waveform_fails():
     ports, parts = energy.roles(SCHEMATIC)
     data = waves(parts, {"tail_switch": 1e-6, "tail_reset": 1e-6})
     cut = data["time"] < 1.0e-6
-    with pytest.raises(energy.EnergyError):
+    with pytest.raises(WaveformError, match="outside"):
         energy.split({name: value[cut] for name, value in data.items()}, ports, parts)
 
 

@@ -20,11 +20,7 @@ SPACING = {"diff": 0.27, "tap": 0.27, "poly": 0.21, "li": 0.17, "met1": 0.14, "m
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "tousar_driver.gds"
-    drawing.build(str(path))
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return layout_scripts.drawn(drawing, tmp_path_factory.mktemp("layout"))
 
 
 def boxes(gds, name):

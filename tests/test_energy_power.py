@@ -54,13 +54,13 @@ def test_bad_codes_and_weights_fail():
 
 def test_charge_of_known_currents():
     time = np.linspace(0, 1e-6, 1001)
-    assert power.charge(time, np.full_like(time, 2e-6), 0.2e-6, 0.7e-6) == pytest.approx(1e-12)
+    assert waves.charge(time, np.full_like(time, 2e-6), 0.2e-6, 0.7e-6) == pytest.approx(1e-12)
     ramp = 1e-6 * time / 1e-6
-    assert power.charge(time, ramp, 0.0, 1e-6) == pytest.approx(0.5e-12)
+    assert waves.charge(time, ramp, 0.0, 1e-6) == pytest.approx(0.5e-12)
     with pytest.raises(ValueError):
-        power.charge(time, ramp, 0.7e-6, 0.2e-6)
+        waves.charge(time, ramp, 0.7e-6, 0.2e-6)
     with pytest.raises(waves.WaveformError):
-        power.charge(time, ramp, 0.0, 2e-6)
+        waves.charge(time, ramp, 0.0, 2e-6)
 
 
 def synthetic(conversions=5, period=5e-6):

@@ -13,10 +13,7 @@ GATE_LAYERS = ["diff", "poly", "licon", "li", "met1", "via1", "met2", "lvtn", "n
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "tousar_sample.gds"
-    drawing.build(str(path))
-    layout = db.Layout()
-    layout.read(str(path))
+    layout = layout_scripts.drawn(drawing, tmp_path_factory.mktemp("layout"))
     return layout, layout.top_cell()
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tousar.netlist import NetlistError, subcircuit
-from tousar.waves import WaveformError, at, load_wrdata, trace
+from tousar.waves import WaveformError, at, charge, load_wrdata, trace
 
 PERIOD = 416.67e-9
 INSTANCE = "xdut"
@@ -77,16 +77,6 @@ def node(ports, net):
     if net in ports:
         return PORT_NODES[ports.index(net)]
     return f"{INSTANCE}.{net.lower()}"
-
-
-def charge(time, current, start, stop):
-    """Integral of current over [start, stop], with the ends interpolated."""
-    if start < time[0] or stop > time[-1]:
-        raise EnergyError(f"window {start:.4g} to {stop:.4g} s outside the written span")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    y = np.concatenate(([at(time, current, start)], current[inside], [at(time, current, stop)]))
-    return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(t)))
 
 
 def split(waves, ports, parts):

@@ -12,18 +12,6 @@ BIN_CODES = tuple(128 + 256 * index for index in range(CONVERSIONS))
 SETTLE_CODE = 32
 
 
-def charge(time, current, start, stop):
-    """Charge into the source's positive terminal between start and stop."""
-    if not start < stop:
-        raise ValueError(f"window {start} to {stop} is empty or reversed")
-    if start < time[0] or stop > time[-1]:
-        raise waves.WaveformError("window outside the simulated span")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
-
-
 def window(data, conversions=CONVERSIONS):
     """From the end of the settling conversion to the end of the last one."""
     time = waves.trace(data, "time")
@@ -42,7 +30,7 @@ def measure(data, volts, conversions=CONVERSIONS):
     start, stop = window(data, conversions)
     power = {}
     for name, vector, level in SUPPLIES:
-        delivered = -charge(time, waves.trace(data, vector), start, stop)
+        delivered = -waves.charge(time, waves.trace(data, vector), start, stop)
         power[name] = volts[level] * delivered / (stop - start)
     vref_energy = power["vref"] * (stop - start) / conversions
     return power, vref_energy

@@ -61,3 +61,15 @@ def last_before(times, when):
     if earlier.size == 0:
         raise WaveformError(f"no edge before {when}")
     return earlier[-1]
+
+
+def charge(time, current, start, stop):
+    """Charge into the source's positive terminal between start and stop."""
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} is empty or reversed")
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError("window outside the simulated span")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
