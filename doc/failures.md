@@ -124,3 +124,9 @@ Magic extracts 9.6 fF from each input to its top plate, from the side walls of t
 
 ## Comparator wiring unbalanced by crossing nets and the middle devices
 With mirror nets at heights mirrored about each channel's middle, the extracted comparator read 0.64 mV with no mismatch at tt and 1.16 mV at ff_hot with 1 ns clock edges, but 0.54 and 0.67 mV with 0.2 ns edges, and it remembered its last decision over 0.16 to 0.64 mV at tt. In the converter the model's threshold, taken from the comparator's own run, then missed the converter's, and model_agreement read 0.616 LSB at ff_hot. The stubs to a track at the top of a mirrored group passed under tracks that its mirror's stubs never met, the latch outputs sat beside CLKC on one side only, and the tail switch showed VDD to DP and TAIL to DN. Every mirror pair now shares one height split at the axis, with a second split height for nets that reach the other side. OA, OB, OUTP and OUTN cross once on metal 4 straps whose links are all equally long, and VDD shields separate the latch outputs from DP, DN and CLKC. The tail switch is two fingers with TAIL outside. At tt the threshold is 0.04 mV for both edges and the memory 0.03 mV, as on the schematic. At ff_hot the schematic itself remembers over 0.18 mV, and a DP and DN imbalance of about 0.07 fF leaves the 1 ns search at −0.167 mV.
+
+## Balance run placed on the ideal codes
+The first balance run held each frame at the ideal centre of its code. The converter's gain differs from nominal by about 17 codes at the outer inputs, so the forced conversions ended up to 18 LSB from balance and the run was refused. Each input is now the centre of its code on the model's own DAC, placed through the held-voltage fit, and the frames end within a fraction of an LSB of balance.
+
+## Energy split refused the drawn tail switch
+The comparator's energy split expected exactly one device a part, and the redrawn tail switch is two fingers, so the split stopped on the extraction. A part now takes any whole multiple of its schematic count, and a missing device of a pair still fails.
