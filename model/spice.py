@@ -5,6 +5,7 @@ import re
 import subprocess
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -71,6 +72,28 @@ def compose(deck, header, netlist, root, parameters=None, sources=()):
     return "\n".join(lines) + "\n"
 
 
+def local_cosim(text, folder):
+    """Deck text with each co-simulation's model file linked into the run folder.
+
+    ngspice lowercases the path in sim_args, so a project under a folder with
+    capitals would load no logic. Each file is linked as cosimN.vvp beside the
+    deck and named by that relative path instead.
+    """
+    def link(match):
+        target = match.group(1)
+        if not os.path.isfile(target):
+            raise SpiceError(f"missing co-simulation model {target}")
+        name = f"cosim{link.count}.vvp"
+        link.count += 1
+        local = os.path.join(folder, name)
+        if os.path.lexists(local):
+            os.remove(local)
+        os.symlink(os.path.abspath(target), local)
+        return f'sim_args=["./{name}"]'
+    link.count = 0
+    return SIM_ARGS.sub(link, text)
+
+
 def run(deck, name, parameters=None, root=None, sources=()):
     """Simulate one block deck in the run folder and return its log."""
     header, netlist, folder = environment()
@@ -78,7 +101,7 @@ def run(deck, name, parameters=None, root=None, sources=()):
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(path, "w") as handle:
-        handle.write(compose(deck, header, netlist, root, parameters, sources))
+        handle.write(local_cosim(compose(deck, header, netlist, root, parameters, sources), folder))
     result = subprocess.run(["ngspice", "-b", path, "-o", log], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = open(log).read() if os.path.exists(log) else ""

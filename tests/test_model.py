@@ -437,3 +437,21 @@ def test_centre_inputs_convert_to_their_codes():
         found, resolved = model.convert(model.sampled_value(held, inputs), dac, 0.0)
         assert list(found) == list(codes)
         assert resolved == pytest.approx(codes, abs=1e-6)
+
+
+def test_cosimulation_model_is_linked_beside_the_deck(tmp_path):
+    model_file = tmp_path / "Project" / "tousar_sar_cosim.vvp"
+    model_file.parent.mkdir()
+    model_file.write_text("vvp")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = f'.model logic d_cosim simulation="ivlng" sim_args=["{model_file}"] delay=1n\n'
+    local = spice.local_cosim(text, str(folder))
+    assert 'sim_args=["./cosim0.vvp"]' in local and "Project" not in local
+    assert (folder / "cosim0.vvp").read_text() == "vvp"
+
+
+def test_missing_cosimulation_model_fails(tmp_path):
+    text = f'.model logic d_cosim simulation="ivlng" sim_args=["{tmp_path}/none.vvp"]\n'
+    with pytest.raises(spice.SpiceError):
+        spice.local_cosim(text, str(tmp_path))

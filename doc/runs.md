@@ -26,6 +26,12 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 Codes of the convert bench: 71 181 292 402 512 622 733 843 953 at tt, 75 184 294 403 512 621 731 840 949 at ss_cold and 67 178 289 401 512 624 735 847 957 at ff_hot. The model's bends from the endpoint line were 0.653 (held fit) and 0.183 LSB (balanced fit) at tt, 0.796 and 0.522 at ss_cold and 0.189 and 0.769 at ff_hot. The testmode transition at T(768) at ss_cold moved from 0.031 to 0.344 LSB with the drawn blocks (T(513) 0.094 LSB); the row holds, and the cause has not been looked into. ngspice's own count of transient time: convert 304 to 372 s a corner with its balance run 40 to 45 s, testmode 606 to 649 s and power 608 s. signoff gave the rows of signoff/tousar.toml 682 s and its faults 203 s of wall time.
 
+### Shared harness of the model's block runs
+
+After the gain, balance and sampling runs were given one frame harness (benches/model_frame.sp and benches/model_decisions.sp) on commit 04ecf25, `signoff sim signoff/tousar.toml model --corner tt` read SNDR 59.892 dB, sampled charge noise 0.0398 mV and 108.31 fF beyond the array a side, and `signoff sim signoff/tousar.toml convert --corner tt` read model_agreement 0.236212 LSB and dc_endpoint_error 0.295274 LSB, the same as the CI run of 26b4a41.
+
+A first .ci/run on a clean clone of commit ef7a051 was stopped by hand after 25 minutes: the convert bench's ngspice at tt had waited on a futex in its co-simulation thread for 22 minutes with 3 s of CPU, after its operating point. The other corners and benches had finished. The deck and the co-simulated logic were those of the run of 26b4a41, which did not hang, and no hang was seen in the other convert runs of this round. CI was started again on the same commit (below).
+
 ### Nine other inputs, every block drawn
 
 `make convert-between` on commit 26b4a41, with the extracted array, gate, drivers and comparator, three corners at a time and nothing else running:
