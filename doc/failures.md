@@ -130,3 +130,6 @@ The first balance run held each frame at the ideal centre of its code. The conve
 
 ## Energy split refused the drawn tail switch
 The comparator's energy split expected exactly one device a part, and the redrawn tail switch is two fingers, so the split stopped on the extraction. A part now takes any whole multiple of its schematic count, and a missing device of a pair still fails.
+
+## Co-simulated logic lost under a folder with capitals
+The convert bench writes its own deck, with the co-simulation's model file as an absolute path in sim_args. ngspice lowercases that string, so in a clone under /tmp/tmp.oW89TJxuEl the logic never loaded, the bench found no conversions at tt and hung at ff_hot. Every earlier run had been in folders without capitals. The runner now links each model file into the run folder as cosimN.vvp and names it by that relative path, as signoff does for its own decks.

@@ -30,7 +30,7 @@ Codes of the convert bench: 71 181 292 402 512 622 733 843 953 at tt, 75 184 294
 
 After the gain, balance and sampling runs were given one frame harness (benches/model_frame.sp and benches/model_decisions.sp) on commit 04ecf25, `signoff sim signoff/tousar.toml model --corner tt` read SNDR 59.892 dB, sampled charge noise 0.0398 mV and 108.31 fF beyond the array a side, and `signoff sim signoff/tousar.toml convert --corner tt` read model_agreement 0.236212 LSB and dc_endpoint_error 0.295274 LSB, the same as the CI run of 26b4a41.
 
-A first .ci/run on a clean clone of commit ef7a051 was stopped by hand after 25 minutes: the convert bench's ngspice at tt had waited on a futex in its co-simulation thread for 22 minutes with 3 s of CPU, after its operating point. The other corners and benches had finished. The deck and the co-simulated logic were those of the run of 26b4a41, which did not hang, and no hang was seen in the other convert runs of this round. CI was started again on the same commit (below).
+Two .ci/run attempts on clean clones of commit ef7a051 in folders made by mktemp (/tmp/tmp.92GV5nsjmp and /tmp/tmp.oW89TJxuEl) were stopped by hand. The convert bench's ngspice waited on a futex with a few seconds of CPU at one corner, and at tt in the second attempt it found no conversions. Its log read "/tmp/tmp.ow89tjxuel/build/logic/tousar_sar_cosim.vvp: Unable to open input file": ngspice lowercases the path in sim_args, so the co-simulated logic never loaded. The CI run of 26b4a41 had been made in /tmp/ci_clone, which has no capitals, and signoff's own decks (testmode, power) link the model file beside the deck themselves. The model's runner now does the same (failure log).
 
 ### Nine other inputs, every block drawn
 
