@@ -30,11 +30,17 @@ build: logic cdac-check layout
 # drawn blocks, one klayout.db script each
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/tousar_*.py))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/tousar.gds
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) $< $@
+
+# the analog core places the drawn blocks, and the macro the core and the routed logic
+build/layout/tousar_analog.gds: $(filter-out build/layout/tousar_analog.gds,$(LAYOUTS))
+
+build/layout/tousar.gds: layout/tousar.py layout/kit.py build/layout/tousar_analog.gds $(FLOW_DONE)
+	$(KLAYOUT_PYTHON) layout/tousar.py $@ --core build/layout/tousar_analog.gds --logic $(FLOW_RESULTS)/6_final.gds
 
 # the picture in doc/, redrawn only on request
 layout-picture: $(LAYOUTS)

@@ -62,28 +62,4 @@ XdriverN1 DN1 UP1 BN1 VREF VCM VDD VSS tousar_driver
 XdriverP0 UP0 DN0 BP0 VREF VCM VDD VSS tousar_driver
 XdriverN0 DN0 UP0 BN0 VREF VCM VDD VSS tousar_driver
 
-* estimated wire loads between blocks
-* Control nets run about 100 um from the logic to the driver row, about 10 fF each on metal 2.
-CwireSample SAMPLE VSS 10f
-CwireClkc CLKC VSS 10f
-CwireCmp CMP VSS 5f
-CwireCmpn CMPN VSS 5f
-CwireUp8 UP8 VSS 10f
-CwireUp7 UP7 VSS 10f
-CwireUp6 UP6 VSS 10f
-CwireUp5 UP5 VSS 10f
-CwireUp4 UP4 VSS 10f
-CwireUp3 UP3 VSS 10f
-CwireUp2 UP2 VSS 10f
-CwireUp1 UP1 VSS 10f
-CwireUp0 UP0 VSS 10f
-CwireDn8 DN8 VSS 10f
-CwireDn7 DN7 VSS 10f
-CwireDn6 DN6 VSS 10f
-CwireDn5 DN5 VSS 10f
-CwireDn4 DN4 VSS 10f
-CwireDn3 DN3 VSS 10f
-CwireDn2 DN2 VSS 10f
-CwireDn1 DN1 VSS 10f
-CwireDn0 DN0 VSS 10f
 .ends tousar_analog

@@ -25,6 +25,10 @@ export PRE_GLOBAL_PLACE_TCL = $(FLOW_SOURCE)/global_place.tcl
 # SAMPLE right at the analog blocks' inputs and CMP loading only its own gates.
 export DONT_BUFFER_PORTS = 1
 
+# Magic's full rules find licon.8a errors in the kit's buf_16 layout, which hold repair
+# chose once, and the macro carries every cell of the routed block
+export DONT_USE_CELLS += sky130_fd_sc_hd__buf_16
+
 # Repair at the slow and the fast corner
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -29,7 +29,9 @@ TRACK_GAP = 5.0
 
 # The gap below the last row takes each column's via2 clear of the ring's capm
 BOTTOM_GAP = 2.4
-SIDE_SPACE = 3.0
+
+# The sampling gate and the comparator sit between the sides, on the axis
+SIDE_SPACE = 34.0
 
 # Routing widths
 WIRE = 0.3

@@ -4,8 +4,9 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set output  build/logic/tousar_sar.v
 
-# Low-power and probe cells have other supply pins and no place here.
-set dont_use {-dont_use *lpflow* -dont_use *probe* -dont_use *clkdlybuf* -dont_use *dlygate*}
+# Low-power and probe cells have other supply pins and no place here. Magic's full
+# rules find licon.8a errors in the kit's a2111oi_0 layout, which the macro would carry.
+set dont_use {-dont_use *lpflow* -dont_use *probe* -dont_use *clkdlybuf* -dont_use *dlygate* -dont_use *a2111oi*}
 
 read_liberty -lib $liberty
 read_slang rtl/tousar_sar.sv

@@ -1,0 +1,168 @@
+"""Draws the macro tousar: the analog core and the routed logic, wired, inside a VDD and VSS ring."""
+
+import argparse
+import re
+
+import klayout.db as db
+
+from kit import LAYERS, Canvas, new_layout
+
+# Analog core in its own coordinates, which are the macro's
+CORE = (-0.8, -102.0, 293.5, 10.4)
+CORE_TRACKS = -86.2
+
+# Routed logic beside the drivers, its analog pins facing the core
+LOGIC_X = 312.0
+LOGIC_Y = -99.0
+LOGIC_SIZE = 84.43
+LOGIC_PIN = 0.8
+LOGIC_ANALOG = ["SAMPLE", "CLKC", "CMP"] + [f"{name}{group}" for group in range(8, -1, -1) for name in ("UP", "DN")]
+VDD_STRAPS = (31.84, 59.04)
+VSS_STRAPS = (18.24, 45.44, 72.64)
+STRAP = 1.6
+STRAP_RIGHT = 80.04
+
+# One metal 2 column a net between the core and the logic
+COLUMN_FIRST = 294.5
+COLUMN_PITCH = 0.8
+
+# Rings: VSS inside, VDD outside, metal 4 up the sides and metal 5 across
+RING = 2.0
+RING_GAP = 2.0
+
+# Core supply rails at its left edge
+CORE_RAILS = {"VSS": -84.5, "VDD": -76.0}
+CORE_STRAPS = {"VREF": (-75.4, -73.6), "VCM": (-73.1, -71.8)}
+CORE_INPUTS = {"VINP": (139.2, 139.8), "VINN": (149.4, 150.0)}
+
+CUT = {"via1": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
+PAD = {"met1": 0.32, "met2": 0.4, "met3": 0.5, "met4": 1.2, "met5": 1.6}
+STACK = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+
+
+def via(c, x, y, low, high):
+    """Vias from metal low up to metal high at (x, y), with a pad on each metal."""
+    first, last = STACK.index(low), STACK.index(high)
+    for name in STACK[first:last + 1]:
+        half = (CUT[name] if name.startswith("via") else PAD[name]) / 2
+        c.box(name, x - half, y - half, x + half, y + half)
+
+
+def logic_pins(layout, cell):
+    """Centre of each signal pin of the routed logic, by port name without brackets."""
+    pins = {}
+    for shape in cell.shapes(layout.layer(70, 5)).each():
+        if shape.is_text():
+            name = re.sub(r"\[(\d+)\]", r"\1", shape.text_string)
+            pins[name] = (shape.dtext.x, shape.dtext.y)
+    return pins
+
+
+def ring(c, outer, name):
+    """A ring of width RING inside the box outer, with a via4 at each corner."""
+    left, bottom, right, top = outer
+    c.box("met4", left, bottom, left + RING, top)
+    c.box("met4", right - RING, bottom, right, top)
+    c.box("met5", left, bottom, right, bottom + RING)
+    c.box("met5", left, top - RING, right, top)
+    for x in (left + RING / 2, right - RING / 2):
+        for y in (bottom + RING / 2, top - RING / 2):
+            c.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def core_to_logic(c, pins, top_track):
+    """Each analog net from the core's pin to the logic's, on its own metal 2 column."""
+    core_y = {name: CORE_TRACKS - COLUMN_PITCH * index
+              for index, name in enumerate([f"{n}{g}" for g in range(8, -1, -1) for n in ("UP", "DN")] + ["CLKC", "CMP"])}
+    core_y["SAMPLE"] = -20.0
+    for index, name in enumerate(LOGIC_ANALOG):
+        x = COLUMN_FIRST + COLUMN_PITCH * index
+        start = core_y[name]
+        end = LOGIC_Y + pins[name][1]
+        if name != "SAMPLE" and end - 0.15 < top_track + 0.5:
+            raise SystemExit(f"the logic's pin {name} sits beside the core's tracks")
+        c.box("met3", CORE[2] - 0.5, start - 0.2, x + 0.25, start + 0.2)
+        c.box("met3", x - 0.25, end - 0.15, LOGIC_X + LOGIC_PIN, end + 0.15)
+        c.box("met2", x - 0.15, min(start, end) - 0.2, x + 0.15, max(start, end) + 0.2)
+        via(c, x, start, "met2", "met3")
+        via(c, x, end, "met2", "met3")
+
+
+def build(output, core, logic):
+    layout, top = new_layout("tousar")
+    layout.read(core)
+    layout.read(logic)
+    c = Canvas(layout, top)
+    top.insert(db.DCellInstArray(layout.cell("tousar_analog").cell_index(), db.DTrans()))
+    sar = layout.cell("tousar_sar")
+    top.insert(db.DCellInstArray(sar.cell_index(), db.DTrans(LOGIC_X, LOGIC_Y)))
+    pins = logic_pins(layout, sar)
+    missing = [name for name in LOGIC_ANALOG if name not in pins]
+    if missing:
+        raise SystemExit(f"the routed logic has no pins {', '.join(missing)}")
+
+    core_to_logic(c, pins, CORE_TRACKS)
+
+    # rings round the core and the logic
+    content = (CORE[0], CORE[1], LOGIC_X + LOGIC_SIZE, CORE[3])
+    inner = (content[0] - RING_GAP - RING, content[1] - RING_GAP - RING,
+             content[2] + RING_GAP + RING, content[3] + RING_GAP + RING)
+    outer = (inner[0] - RING_GAP - RING, inner[1] - RING_GAP - RING,
+             inner[2] + RING_GAP + RING, inner[3] + RING_GAP + RING)
+    ring(c, inner, "VSS")
+    ring(c, outer, "VDD")
+    c.box("boundary", *outer)
+
+    # the core's rails out to the rings, VREF and VCM on to the left edge
+    for name, y in CORE_RAILS.items():
+        side = inner if name == "VSS" else outer
+        x = side[0] + RING / 2
+        c.box("met1", x - 0.2, y - 0.24, CORE[0] + 1.0, y + 0.24)
+        via(c, x, y, "met1", "met4")
+    for name, (bottom, top_edge) in CORE_STRAPS.items():
+        c.box("met3", outer[0], bottom, CORE[0] + 1.0, top_edge)
+        c.pin("met3", name, outer[0], bottom, outer[0] + 1.0, top_edge)
+
+    # the logic's straps on metal 5 to the rings' right sides
+    for straps, side in ((VSS_STRAPS, inner), (VDD_STRAPS, outer)):
+        x = side[2] - RING / 2
+        for y in straps:
+            bottom = LOGIC_Y + y
+            c.box("met5", LOGIC_X + STRAP_RIGHT - 1.0, bottom, side[2], bottom + STRAP)
+            c.box("via4", x - 0.4, bottom + 0.4, x + 0.4, bottom + 1.2)
+
+    # the logic's other pins out to the right edge
+    for name, (x, y) in pins.items():
+        if name in LOGIC_ANALOG or x < LOGIC_SIZE / 2:
+            continue
+        y += LOGIC_Y
+        c.box("met3", LOGIC_X + x - 0.4, y - 0.15, outer[2], y + 0.15)
+        c.pin("met3", name, outer[2] - 1.0, y - 0.15, outer[2], y + 0.15)
+
+    # the inputs up to the top edge
+    for name, (left, right) in CORE_INPUTS.items():
+        c.box("met2", left, CORE[3] - 0.6, right, outer[3])
+        c.pin("met2", name, left, outer[3] - 1.0, right, outer[3])
+
+    # supply pins: VDD on its ring's left side, VSS down through the VDD ring
+    c.pin("met4", "VDD", outer[0], -50.0, outer[0] + RING, -40.0)
+    vss_x = (inner[0] + inner[2]) / 2
+    c.box("met4", vss_x - 5.0, outer[1], vss_x + 5.0, inner[1] + RING)
+    for dx in (-3.0, 0.0, 3.0):
+        c.box("via4", vss_x + dx - 0.4, inner[1] + RING / 2 - 0.4, vss_x + dx + 0.4, inner[1] + RING / 2 + 0.4)
+    c.pin("met4", "VSS", vss_x - 5.0, outer[1], vss_x + 5.0, outer[1] + 1.0)
+
+    layout.write(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", help="GDS file to write")
+    parser.add_argument("--core", default="build/layout/tousar_analog.gds")
+    parser.add_argument("--logic", required=True, help="the flow's routed GDS of tousar_sar")
+    args = parser.parse_args(argv)
+    build(args.output, args.core, args.logic)
+
+
+if __name__ == "__main__":
+    main()
