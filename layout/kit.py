@@ -50,6 +50,23 @@ class Canvas:
         self.label(f"{layer}_pin", text, (left + right) / 2, (bottom + top) / 2)
 
 
+# Via sizes, and the pad each metal needs around one
+CUT = {"via1": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
+PAD = {"met1": 0.32, "met2": 0.4, "met3": 0.5, "met4": 0.5, "met5": 1.6}
+STACK = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+
+
+def via(canvas, x, y, low, high):
+    """Vias from metal low up to metal high at (x, y), with a pad on each metal.
+
+    A via4 needs 1.18 um of metal 4 round it, which the caller draws.
+    """
+    first, last = STACK.index(low), STACK.index(high)
+    for name in STACK[first:last + 1]:
+        half = (CUT[name] if name.startswith("via") else PAD[name]) / 2
+        canvas.box(name, x - half, y - half, x + half, y + half)
+
+
 def new_layout(name):
     layout = db.Layout()
     layout.dbu = 0.001

@@ -5,11 +5,11 @@ import re
 
 import klayout.db as db
 
-from kit import LAYERS, Canvas, new_layout
+import tousar_analog as core
+from kit import Canvas, new_layout, via
 
 # Analog core in its own coordinates, which are the macro's
-CORE = (-0.8, -102.0, 293.5, 10.4)
-CORE_TRACKS = -86.2
+CORE = (core.LEFT, core.BOTTOM, core.RIGHT, core.TOP)
 
 # Routed logic beside the drivers, its analog pins facing the core
 LOGIC_X = 312.0
@@ -29,24 +29,6 @@ COLUMN_PITCH = 0.8
 # Rings: VSS inside, VDD outside, metal 4 up the sides and metal 5 across
 RING = 2.0
 RING_GAP = 2.0
-
-# Core supply rails at its left edge
-CORE_RAILS = {"VSS": -84.5, "VDD": -76.0}
-CORE_STRAPS = {"VREF": (-75.4, -73.6), "VCM": (-73.1, -71.8)}
-CORE_INPUTS = {"VINP": (139.2, 139.8), "VINN": (149.4, 150.0)}
-
-CUT = {"via1": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
-PAD = {"met1": 0.32, "met2": 0.4, "met3": 0.5, "met4": 1.2, "met5": 1.6}
-STACK = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
-
-
-def via(c, x, y, low, high):
-    """Vias from metal low up to metal high at (x, y), with a pad on each metal."""
-    first, last = STACK.index(low), STACK.index(high)
-    for name in STACK[first:last + 1]:
-        half = (CUT[name] if name.startswith("via") else PAD[name]) / 2
-        c.box(name, x - half, y - half, x + half, y + half)
-
 
 def logic_pins(layout, cell):
     """Centre of each signal pin of the routed logic, by port name without brackets."""
@@ -70,16 +52,14 @@ def ring(c, outer, name):
             c.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
 
 
-def core_to_logic(c, pins, top_track):
+def core_to_logic(c, pins):
     """Each analog net from the core's pin to the logic's, on its own metal 2 column."""
-    core_y = {name: CORE_TRACKS - COLUMN_PITCH * index
-              for index, name in enumerate([f"{n}{g}" for g in range(8, -1, -1) for n in ("UP", "DN")] + ["CLKC", "CMP"])}
-    core_y["SAMPLE"] = -20.0
+    top_track = core.track_y(core.TRACKS[0]) + core.TRACK / 2
     for index, name in enumerate(LOGIC_ANALOG):
         x = COLUMN_FIRST + COLUMN_PITCH * index
-        start = core_y[name]
+        start = core.SAMPLE_PIN_Y if name == "SAMPLE" else core.track_y(name)
         end = LOGIC_Y + pins[name][1]
-        if name != "SAMPLE" and end - 0.15 < top_track + 0.5:
+        if name != "SAMPLE" and end - 0.15 < top_track + 0.3:
             raise SystemExit(f"the logic's pin {name} sits beside the core's tracks")
         c.box("met3", CORE[2] - 0.5, start - 0.2, x + 0.25, start + 0.2)
         c.box("met3", x - 0.25, end - 0.15, LOGIC_X + LOGIC_PIN, end + 0.15)
@@ -88,10 +68,10 @@ def core_to_logic(c, pins, top_track):
         via(c, x, end, "met2", "met3")
 
 
-def build(output, core, logic):
+def build(output, core_gds, logic_gds):
     layout, top = new_layout("tousar")
-    layout.read(core)
-    layout.read(logic)
+    layout.read(core_gds)
+    layout.read(logic_gds)
     c = Canvas(layout, top)
     top.insert(db.DCellInstArray(layout.cell("tousar_analog").cell_index(), db.DTrans()))
     sar = layout.cell("tousar_sar")
@@ -101,7 +81,7 @@ def build(output, core, logic):
     if missing:
         raise SystemExit(f"the routed logic has no pins {', '.join(missing)}")
 
-    core_to_logic(c, pins, CORE_TRACKS)
+    core_to_logic(c, pins)
 
     # rings round the core and the logic
     content = (CORE[0], CORE[1], LOGIC_X + LOGIC_SIZE, CORE[3])
@@ -114,12 +94,16 @@ def build(output, core, logic):
     c.box("boundary", *outer)
 
     # the core's rails out to the rings, VREF and VCM on to the left edge
-    for name, y in CORE_RAILS.items():
-        side = inner if name == "VSS" else outer
+    for name, side in (("VSS", inner), ("VDD", outer)):
+        _, bottom, top_edge = core.RAILS[name]
+        # the stack's metal 3 pad keeps clear of the VREF strap above the VDD rail
+        y = core.ROW_BOTTOM + bottom + 0.2
         x = side[0] + RING / 2
-        c.box("met1", x - 0.2, y - 0.24, CORE[0] + 1.0, y + 0.24)
+        c.box("met1", x - 0.2, core.ROW_BOTTOM + bottom, CORE[0] + 1.0, core.ROW_BOTTOM + top_edge)
         via(c, x, y, "met1", "met4")
-    for name, (bottom, top_edge) in CORE_STRAPS.items():
+    for name in ("VREF", "VCM"):
+        _, bottom, top_edge = core.RAILS[name]
+        bottom, top_edge = core.ROW_BOTTOM + bottom, core.ROW_BOTTOM + top_edge
         c.box("met3", outer[0], bottom, CORE[0] + 1.0, top_edge)
         c.pin("met3", name, outer[0], bottom, outer[0] + 1.0, top_edge)
 
@@ -140,7 +124,8 @@ def build(output, core, logic):
         c.pin("met3", name, outer[2] - 1.0, y - 0.15, outer[2], y + 0.15)
 
     # the inputs up to the top edge
-    for name, (left, right) in CORE_INPUTS.items():
+    for name, (left, right) in core.SAMPLE_IN.items():
+        left, right = core.AXIS + left, core.AXIS + right
         c.box("met2", left, CORE[3] - 0.6, right, outer[3])
         c.pin("met2", name, left, outer[3] - 1.0, right, outer[3])
 

@@ -5,7 +5,7 @@ import os
 
 import klayout.db as db
 
-from kit import Canvas, new_layout
+from kit import Canvas, new_layout, via
 
 BLOCKS = ("tousar_cdac", "tousar_sample", "tousar_comparator", "tousar_driver")
 
@@ -97,20 +97,6 @@ RIGHT = 293.5
 TOP = 10.4
 LEFT = -0.8
 BOTTOM = TRACK_FIRST - TRACK_PITCH * (len(TRACKS) - 1) - 0.6
-
-# Via sizes, and the pad each metal needs around one
-CUT = {"via1": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
-PAD = {"met1": 0.32, "met2": 0.4, "met3": 0.5, "met4": 0.5, "met5": 1.6}
-STACK = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
-
-
-def via(c, x, y, low, high):
-    """Vias from metal low up to metal high at (x, y), with a pad on each metal."""
-    first, last = STACK.index(low), STACK.index(high)
-    for name in STACK[first:last + 1]:
-        half = (CUT[name] if name.startswith("via") else PAD[name]) / 2
-        c.box(name, x - half, y - half, x + half, y + half)
-
 
 def mirrored(x):
     return 2 * AXIS - x
