@@ -233,7 +233,10 @@ def write_lef(gds, lef, top=None, ports=None):
     if not os.path.isfile(gds):
         raise LefError(f"no GDS file {gds}")
     layout = db.Layout()
-    layout.read(gds)
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise LefError(f"cannot read {gds}: {error}")
     macro = abstract(layout, top_cell(layout, top), ports or TOUSAR_PORTS)
     text = lef_text(macro)
 

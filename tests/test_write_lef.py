@@ -160,6 +160,13 @@ def test_a_missing_gds_fails(tmp_path):
         write_lef.write_lef(str(tmp_path / "none.gds"), str(tmp_path / "none.lef"), ports=PORTS)
 
 
+def test_a_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 4)
+    with pytest.raises(write_lef.LefError, match="cannot read"):
+        write_lef.write_lef(str(garbled), str(tmp_path / "garbled.lef"), ports=PORTS)
+
+
 def test_a_port_needs_a_direction_and_a_use():
     assert write_lef.parse_port("BOT=output:signal") == ("BOT", ("OUTPUT", "SIGNAL"))
     for text in ("BOT", "BOT=output", "BOT=sideways:signal", "BOT=output:wire", "=input:signal"):
