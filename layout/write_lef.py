@@ -229,7 +229,7 @@ def lef_text(macro):
     return "\n".join(lines)
 
 
-def write_lef(gds, lef, top=None, ports=None):
+def read_abstract(gds, top, ports):
     if not os.path.isfile(gds):
         raise LefError(f"no GDS file {gds}")
     layout = db.Layout()
@@ -237,7 +237,17 @@ def write_lef(gds, lef, top=None, ports=None):
         layout.read(gds)
     except RuntimeError as error:
         raise LefError(f"cannot read {gds}: {error}")
-    macro = abstract(layout, top_cell(layout, top), ports or TOUSAR_PORTS)
+    return abstract(layout, top_cell(layout, top), ports)
+
+
+def write_lef(gds, lef, top=None, ports=None):
+    # A failed run removes the LEF of an earlier one, so that no check reads a stale abstract
+    try:
+        macro = read_abstract(gds, top, ports or TOUSAR_PORTS)
+    except LefError:
+        if os.path.exists(lef):
+            os.remove(lef)
+        raise
     text = lef_text(macro)
 
     # FOREIGN's point is where the macro's origin lies in the GDS cell. Magic
@@ -247,7 +257,7 @@ def write_lef(gds, lef, top=None, ports=None):
               f"{macro.offset.to_dtype(macro.dbu)}, which FOREIGN carries; Magic ignores it",
               file=sys.stderr)
 
-    # Write through a temporary file, so that a failed run leaves no LEF for make to trust
+    # Written whole or not at all
     folder = os.path.dirname(os.path.abspath(lef))
     handle, temporary = tempfile.mkstemp(dir=folder, suffix=".lef")
     with os.fdopen(handle, "w") as out:

@@ -138,7 +138,7 @@ def test_metal_of_a_subcell_is_covered_and_its_pins_are_not_the_macros(tmp_path)
     assert (region([(8, 3, 12, 3.3)]) - region(met2)).is_empty()
 
 
-def test_the_command_line_takes_ports_and_fails_without_leaving_a_lef(tmp_path):
+def test_the_command_line_takes_ports_and_a_failure_removes_the_older_lef(tmp_path):
     gds = block().write(tmp_path / "block.gds")
     lef = tmp_path / "block.lef"
     script = ROOT / "layout" / "write_lef.py"
@@ -148,7 +148,6 @@ def test_the_command_line_takes_ports_and_fails_without_leaving_a_lef(tmp_path):
     assert run.returncode == 0, run.stderr
     assert "PIN VDD" in lef.read_text()
 
-    lef.unlink()
     run = subprocess.run([sys.executable, str(script), str(gds), str(lef)], capture_output=True, text=True, timeout=60)
     assert run.returncode == 1
     assert "port VINP has no pin" in run.stderr
