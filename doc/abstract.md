@@ -21,7 +21,7 @@ Every metal layer that holds metal anywhere in the hierarchy gets one obstructio
 
 ## What makes it fail
 
-The script writes no LEF and exits with an error when a pin shape does not reach the boundary from inside, a port of the table has no pin, a pin is not in the table, a pin shape has no label or two names, a label has no pin shape under it, metal lies outside the boundary, or the GDS is missing. It lists every such fault at once. tests/test_write_lef.py draws small blocks into a temporary folder and checks each case, the exact size and pin rectangles, the moved origin and that no obstruction overlaps a pin of its layer.
+The script exits with an error, and removes the LEF of any earlier run, when a pin shape does not reach the boundary from inside, a port of the table has no pin, a pin is not in the table, a pin shape has no label or two names, a label has no pin shape under it, metal lies outside the boundary, or the GDS is missing or unreadable. It lists every such fault at once. tests/test_write_lef.py draws small blocks into a temporary folder and checks each case, the exact size and pin rectangles, the moved origin and that no obstruction overlaps a pin of its layer.
 
 ## Commands
 
