@@ -11,7 +11,7 @@ RESULTS := build/characterise
 
 export TMPDIR ?= /tmp
 
-.PHONY: all main check build test signoff pending clean layout layout-picture cdac-check plots
+.PHONY: all main check build test signoff pending clean layout layout-picture cdac-check plots pin-table
 .PHONY: characterise switch-resistance dac-settling hold-droop comparator-decision comparator-energy kickback testmode-null
 .PHONY: convert-between
 .PHONY: crossings crossings-convert
@@ -30,7 +30,7 @@ build: logic cdac-check layout
 # drawn blocks, one klayout.db script each
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/tousar_*.py))
 
-layout: $(LAYOUTS) build/layout/tousar.gds
+layout: $(LAYOUTS) build/layout/tousar.gds build/layout/tousar.lef
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
@@ -42,9 +42,18 @@ build/layout/tousar_analog.gds: $(filter-out build/layout/tousar_analog.gds,$(LA
 build/layout/tousar.gds: layout/tousar.py layout/kit.py build/layout/tousar_analog.gds $(FLOW_DONE)
 	$(KLAYOUT_PYTHON) layout/tousar.py $@ --core build/layout/tousar_analog.gds --logic $(FLOW_RESULTS)/6_final.gds
 
+# the macro's LEF abstract, written from its GDS
+build/layout/tousar.lef: build/layout/tousar.gds layout/write_lef.py
+	$(KLAYOUT_PYTHON) layout/write_lef.py $< $@
+
+# the datasheet's pin table, printed from the LEF
+pin-table: build/layout/tousar.lef
+	@$(PYTHON) layout/pin_table.py $<
+
 # the picture in doc/, redrawn only on request
-layout-picture: $(LAYOUTS)
+layout-picture: $(LAYOUTS) build/layout/tousar.gds
 	$(KLAYOUT_PYTHON) layout/plot_cdac.py build/layout/tousar_cdac.gds doc/layout_cdac.png
+	$(KLAYOUT_PYTHON) layout/plot_cdac.py build/layout/tousar.gds doc/layout_macro.png --width 1400 --height 440
 	$(KLAYOUT_PYTHON) layout/plot_blocks.py build/layout doc/layout_blocks.png
 
 # the datasheet's curves, redrawn only on request: the model and convert benches at

@@ -1,4 +1,4 @@
-"""Draws a PNG picture of the capacitor array's GDS with KLayout's layer colours."""
+"""Draws a PNG picture of a drawn cell's GDS, the array's or the macro's, with KLayout's layer colours."""
 
 import argparse
 import os
@@ -11,7 +11,8 @@ import klayout.lay as lay
 
 # Layers shown bottom up, with fill colour and dither pattern
 SHOWN = [((68, 20), 0x4060c0, 1), ((69, 20), 0x30a030, 1), ((70, 20), 0xd0a000, 1),
-         ((89, 44), 0x8040a0, 0), ((71, 20), 0xd03030, 2), ((70, 44), 0x202020, 0)]
+         ((89, 44), 0x8040a0, 0), ((71, 20), 0xd03030, 2), ((70, 44), 0x202020, 0),
+         ((72, 20), 0x808080, 3)]
 
 
 def add_text_chunk(path, keyword, text):

@@ -72,10 +72,14 @@ def build(output, core_gds, logic_gds):
     layout, top = new_layout("tousar")
     layout.read(core_gds)
     layout.read(logic_gds)
-    c = Canvas(layout, top)
-    top.insert(db.DCellInstArray(layout.cell("tousar_analog").cell_index(), db.DTrans()))
+
+    # drawn in the core's coordinates, and moved so that the boundary starts at
+    # the origin, because signoff's LEF check and Magic's LEF reader ignore FOREIGN's offset
+    shift = RING_GAP + RING + RING_GAP + RING
+    c = Canvas(layout, top, dx=shift - CORE[0], dy=shift - CORE[1])
+    top.insert(db.DCellInstArray(layout.cell("tousar_analog").cell_index(), db.DTrans(c.dx, c.dy)))
     sar = layout.cell("tousar_sar")
-    top.insert(db.DCellInstArray(sar.cell_index(), db.DTrans(LOGIC_X, LOGIC_Y)))
+    top.insert(db.DCellInstArray(sar.cell_index(), db.DTrans(LOGIC_X + c.dx, LOGIC_Y + c.dy)))
     pins = logic_pins(layout, sar)
     missing = [name for name in LOGIC_ANALOG if name not in pins]
     if missing:
