@@ -84,7 +84,10 @@ def main():
         "unit_sigma_pct": 100 * sigma,
         "codes_clipped": int(np.sum((codes == 0) | (codes == 2 ** model.BITS - 1))),
     }
+    plates, named = model.top_plate_figures(array, extra)
+    figures.update(plates)
     spice.print_figures(figures)
+    print(named)
 
     # record and linearity for the datasheet's curves
     folder = os.environ["SIGNOFF_DIR"]

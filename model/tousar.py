@@ -8,7 +8,7 @@ enters through a figure of its own block run at the same corner.
 """
 
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -33,12 +33,19 @@ def bottom(side, group):
 
 @dataclass
 class Array:
-    """Capacitance from each top plate to each node, in farads."""
+    """Capacitance from each top plate to each node, in farads.
+
+    PARASITIC is the extraction's wiring on each top plate to anything but its
+    own side's bottom plates, and CONTROL the wiring from each clocked or data
+    net of the core to each top plate, None for the array alone.
+    """
     top: dict
     units: dict
     unit: float
     size: tuple
     bottom_parasitic: dict = field(default_factory=dict)
+    parasitic: dict = field(default_factory=dict)
+    control: dict = None
 
     def weight(self, side, group):
         return self.top[side].get(bottom(side, group), 0.0)
@@ -46,27 +53,35 @@ class Array:
     def array_capacitance(self, side):
         return sum(self.top[side].values())
 
+    def own(self, side):
+        """The side's array: its units, the VCM unit among them, and its wiring to its own bottom plates."""
+        return self.array_capacitance(side) - self.parasitic.get(side, 0.0)
 
-def read_array(path, unit, name="tousar_cdac"):
+
+def read_array(path, unit):
     """The array of the netlist at path, with every MIM unit worth unit farads."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise ModelError(f"cannot read the array's netlist {path}: {error}") from error
-    return parse_array(text, unit, name)
+    return parse_array(text, unit)
 
 
-def parse_array(text, unit, name="tousar_cdac"):
-    if not unit > 0:
-        raise ModelError(f"unit capacitance must be positive, got {unit}")
+def parse_array(text, unit):
     try:
-        units, wiring, size = netlist.array_capacitors(text, name)
+        found = netlist.array_capacitors(text)
     except netlist.NetlistError as error:
         raise ModelError(str(error)) from error
+    return array_of(found, unit)
 
-    between = defaultdict(float, wiring)
-    for pair, count in units.items():
+
+def array_of(found, unit):
+    """The array of capacitors that netlist.array_capacitors found."""
+    if not unit > 0:
+        raise ModelError(f"unit capacitance must be positive, got {unit}")
+    between = defaultdict(float, found.wiring)
+    for pair, count in found.units.items():
         between[frozenset(pair)] += unit * count
     top = {side: defaultdict(float) for side in SIDES}
     for pair, value in between.items():
@@ -79,12 +94,17 @@ def parse_array(text, unit, name="tousar_cdac"):
         missing = [group for group in range(GROUPS) if top[side].get(bottom(side, group), 0.0) <= 0]
         if missing:
             raise ModelError(f"side {side} has no capacitance to groups {missing}")
-    loads = netlist.book(units, wiring, size).loads
-    counts = {side: [units.get((TOP[side], bottom(side, group)), 0) for group in range(GROUPS)]
+    try:
+        booked = netlist.book(found)
+    except netlist.NetlistError as error:
+        raise ModelError(str(error)) from error
+    counts = {side: [found.units.get((TOP[side], bottom(side, group)), 0) for group in range(GROUPS)]
               for side in SIDES}
-    parasitic = {side: np.array([loads.get(bottom(side, group), 0.0) for group in range(GROUPS)])
-                 for side in SIDES}
-    return Array({side: dict(top[side]) for side in SIDES}, counts, unit, size, parasitic)
+    loads = {side: np.array([booked.loads.get(bottom(side, group), 0.0) for group in range(GROUPS)])
+             for side in SIDES}
+    parasitic = {side: booked.top_parasitic(TOP[side]) for side in SIDES}
+    return Array({side: dict(top[side]) for side in SIDES}, counts, unit, found.size, loads, parasitic,
+                 booked.control)
 
 
 def drawn(array, sigma, rng):
@@ -94,7 +114,7 @@ def drawn(array, sigma, rng):
         for group in range(GROUPS):
             count = array.units[side][group]
             top[side][bottom(side, group)] += array.unit * sigma * np.sqrt(count) * rng.standard_normal()
-    return Array(top, array.units, array.unit, array.size, array.bottom_parasitic)
+    return replace(array, top=top)
 
 
 def unit_sigma(mismatch, width, length, shrink):
@@ -159,6 +179,26 @@ def fit_extra(array, measured, vref, vcm):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def top_plate_figures(array, extra):
+    """Each side's top-plate parasitic in fF and in percent of its array, and the worst coupling.
+
+    The whole parasitic adds the fitted EXTRA to the extraction's wiring. The
+    worst coupling of a clocked or data net comes as a figure and a line that
+    names the net, and the array alone gives a line saying so instead.
+    """
+    figures = {}
+    for side in SIDES:
+        name, parasitic, own = side.lower(), array.parasitic[side], array.own(side)
+        figures[f"top_plate_parasitic_extracted_{name}_ff"] = 1e15 * parasitic
+        figures[f"top_plate_parasitic_extracted_{name}_pct"] = 100 * parasitic / own
+        figures[f"top_plate_parasitic_{name}_pct"] = 100 * (parasitic + extra) / own
+    if array.control is None:
+        return figures, "top-plate coupling: the array's netlist holds no clocked or data net of the core"
+    value, net, plate = netlist.worst_coupling(array.control)
+    figures["top_plate_coupling_worst_ff"] = 1e15 * value
+    return figures, f"top-plate coupling: worst from {net} to {plate}"
 
 
 def full_scale(dac):

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tousar import energy, netlist, power, waves
 
+ROOT = Path(__file__).parents[1]
 BINARY = [2 ** group for group in range(9)]
 
 
@@ -96,47 +99,28 @@ def test_report_error_is_symmetric():
     assert high["total_uw"] == pytest.approx(4.0)
 
 
-def test_array_weights_of_the_project_array():
-    from pathlib import Path
-    text = (Path(__file__).parents[1] / "analog" / "tousar_cdac.spice").read_text()
-    array = netlist.array_weights(text)
-    assert array.group_units("P") == BINARY
-    assert array.group_units("N") == BINARY
-    assert array.units["VCM"] == 2
-    assert array.bottom_parasitic_per_conversion() == 0
-    assert array.top_coupling_per_unit() == 0
-
-
-EXTRACTED = """.subckt tousar_cdac TOPP TOPN BP1 BP0 BN1 BN0 VCM VSS
-Cw0 BP0 BP1 2f
-Cw1 BP0 TOPP 0.5f
-Cw2 BP1 TOPP 1f
-Cw3 TOPP untied_substrate 30f
-Cw4 BP1 untied_substrate 3f
-Cw5 BN0 TOPP 0.25f
-Rsubstrate untied_substrate 0 1m
-X0 TOPP BP1 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X1 TOPP BP1 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X2 TOPP BP0 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X3 TOPN BN0 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X4 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-.ends tousar_cdac
-"""
+def test_the_project_schematic_array_is_no_extraction():
+    text = (ROOT / "analog" / "tousar_cdac.spice").read_text()
+    with pytest.raises(netlist.NetlistError, match="no wiring capacitance"):
+        netlist.array_weights(text)
 
 
 def test_extracted_array_books_couplings_and_loads():
-    array = netlist.array_weights(EXTRACTED)
+    array = netlist.array_weights((ROOT / "tests" / "cases" / "array" / "cdac_extracted.spice").read_text())
     assert array.units["BP1"] == 2 and array.units["BP0"] == 1
     # BP0 carries its 2 fF to BP1, BP1 that and 3 fF to substrate; BN0 faces the other top plate
     assert array.loads["BP0"] == pytest.approx(2e-15)
     assert array.loads["BP1"] == pytest.approx(5e-15)
     assert array.loads["BN0"] == pytest.approx(0.25e-15)
+    assert array.loads["BN1"] == pytest.approx(3e-15)
     # the ring dummy on VSS is no unit of a group
-    assert array.top_coupling_per_unit() == pytest.approx(1.5e-15 / 4)
+    assert "VSS" not in array.units
+    assert array.top_coupling_per_unit() == pytest.approx(1.5e-15 / 5)
+    assert array.bottom_parasitic_per_conversion() == pytest.approx(0.5 * (2 + 5 + 0.25 + 3) * 1e-15)
 
 
 def test_array_without_its_subcircuit_fails():
-    with pytest.raises(netlist.NetlistError):
+    with pytest.raises(netlist.NetlistError, match="no array"):
         netlist.array_weights(".subckt other a b\n.ends\n")
 
 

@@ -1,4 +1,5 @@
 import os
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -6,16 +7,19 @@ import pytest
 
 from model import blocks, spice
 from model import tousar as model
-from tousar import cdac, energy, waves
+from tousar import cdac, energy, netlist, waves
 
-CASES = Path(__file__).parent / "cases" / "model"
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+ARRAY_CASES = ROOT / "tests" / "cases" / "array"
 UNIT = 10e-15
 VREF, VCM = 1.2, 0.6
 LSB = VREF / 512
 
 
-def array_text(weights=None, top_load=0.0, bottom_load=0.0):
-    """A binary array netlist: 2^g units a group on each side, a dummy unit a side to VCM."""
+def array_text(weights=None, top_load="30f", bottom_load="0.5f"):
+    """A binary array's extraction: 2^g units a group on each side, a dummy unit a side to VCM,
+    and wiring from every plate to VSS."""
     weights = weights or [2 ** group for group in range(9)]
     lines = [".subckt tousar_cdac TOPP TOPN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 "
              "BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VCM VSS"]
@@ -36,8 +40,19 @@ def array_text(weights=None, top_load=0.0, bottom_load=0.0):
     return "\n".join(lines) + "\n"
 
 
+def binary_array(weights=None):
+    """The same array without wiring, built from its counted units."""
+    weights = weights or [2 ** group for group in range(9)]
+    units = Counter()
+    for side in "PN":
+        for group, count in enumerate(weights):
+            units[(f"TOP{side}", f"B{side}{group}")] = count
+        units[(f"TOP{side}", "VCM")] = 1
+    return model.array_of(netlist.Capacitors(units, Counter(), ("2", "2"), frozenset()), UNIT)
+
+
 def ideal_array():
-    return model.parse_array(array_text(), UNIT)
+    return binary_array()
 
 
 def centres(codes):
@@ -47,17 +62,19 @@ def centres(codes):
 # Array
 
 def test_binary_array_is_read_by_group():
-    array = model.parse_array(array_text(top_load="30f"), UNIT)
+    array = model.parse_array(array_text(), UNIT)
     assert [array.weight("P", group) for group in range(9)] == pytest.approx([2 ** g * UNIT for g in range(9)])
     assert array.units["N"] == [2 ** group for group in range(9)]
     assert array.array_capacitance("P") == pytest.approx(512 * UNIT + 30e-15)
+    assert array.own("P") == pytest.approx(512 * UNIT)
+    assert array.parasitic == pytest.approx({"P": 30e-15, "N": 30e-15})
     assert array.size == ("2", "2")
 
 
 def test_bottom_plate_loads_are_kept_apart_from_the_top():
-    array = model.parse_array(array_text(bottom_load="0.5f"), UNIT)
+    array = model.parse_array(array_text(), UNIT)
     assert array.bottom_parasitic["P"] == pytest.approx(np.full(9, 0.5e-15))
-    assert array.array_capacitance("N") == pytest.approx(512 * UNIT)
+    assert array.array_capacitance("N") == pytest.approx(512 * UNIT + 30e-15)
 
 
 def test_a_missing_extraction_fails_clearly(tmp_path):
@@ -65,10 +82,37 @@ def test_a_missing_extraction_fails_clearly(tmp_path):
         model.read_array(tmp_path / "cells.spice", UNIT)
 
 
+def test_a_schematic_array_fails():
+    with pytest.raises(model.ModelError, match="no wiring capacitance"):
+        model.parse_array(array_text(top_load=0, bottom_load=0), UNIT)
+    with pytest.raises(model.ModelError, match="no wiring capacitance"):
+        model.parse_array((ROOT / "analog" / "tousar_cdac.spice").read_text(), UNIT)
+
+
 def test_an_array_without_a_group_fails():
     text = array_text().replace("TOPP BP3 ", "TOPP VSS ")
     with pytest.raises(model.ModelError, match="side P"):
         model.parse_array(text, UNIT)
+
+
+def test_top_plate_figures_of_the_flat_core():
+    array = model.parse_array((ARRAY_CASES / "flat_core.spice").read_text(), UNIT)
+    own = 11 * UNIT + 2.3e-15
+    assert array.own("P") == pytest.approx(own)
+    figures, named = model.top_plate_figures(array, 100e-15)
+    assert figures["top_plate_parasitic_extracted_p_ff"] == pytest.approx(40.843)
+    assert figures["top_plate_parasitic_extracted_n_ff"] == pytest.approx(40.324)
+    assert figures["top_plate_parasitic_extracted_p_pct"] == pytest.approx(100 * 40.843e-15 / own)
+    assert figures["top_plate_parasitic_n_pct"] == pytest.approx(100 * 140.324e-15 / own)
+    assert figures["top_plate_coupling_worst_ff"] == pytest.approx(0.031)
+    assert named == "top-plate coupling: worst from CLKC to TOPP"
+
+
+def test_the_array_alone_gives_no_coupling_figure():
+    figures, named = model.top_plate_figures(model.parse_array(array_text(), UNIT), 150e-15)
+    assert "top_plate_coupling_worst_ff" not in figures
+    assert "no clocked or data net" in named
+    assert figures["top_plate_parasitic_p_pct"] == pytest.approx(100 * 180e-15 / (512 * UNIT))
 
 
 # Steps and conversion
@@ -100,7 +144,7 @@ def test_ideal_array_gives_every_code():
 def test_a_swapped_weight_is_seen():
     weights = [2 ** group for group in range(9)]
     weights[7], weights[8] = weights[8], weights[7]
-    dac = model.steps(model.parse_array(array_text(weights), UNIT), VREF, VCM, 0.0)
+    dac = model.steps(binary_array(weights), VREF, VCM, 0.0)
     found, _ = model.convert(centres(np.arange(1024)), dac, 0.0)
     assert np.sum(found != np.arange(1024)) > 100
     _, worst, _ = cdac.dnl(model.transition_steps(dac))
