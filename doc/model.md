@@ -10,7 +10,24 @@ The array enters as the capacitance from each top plate to every node of the ext
 
 where Cextra is what the array's netlist does not hold: the sampling gate's and the comparator's capacitance on the top plate. Group g's step on a decision is the P plate's move less the N plate's, with the P-side bottom plate going from VCM to 0 (decision high) or to VREF (decision low) and the N side the other way. Because every group starts at VCM, the common mode of the top plates stays put to first order, and the model prints the residual move for the tests.
 
+The reader finds the array by its nets, not by a subcircuit's name, so it serves the array's own extraction and a flat extraction of the whole analog core alike. The array's units are the MIM units on TOPP or TOPN, in whichever one subcircuit holds units between a top plate and a bottom plate (BP0 to BN8). Ring dummies on VSS are left out. The reader fails when no subcircuit or two of them hold such units, and when a plate of the array carries no capacitor line, because a schematic array holds only MIM units and must never pass for the extraction.
+
 Every MIM unit counts as Cu, which the gain run prints at the corner (the kit's area and perimeter terms of one 2 × 2 µm unit). Cextra is fitted once a corner so that the sum of the nine model steps equals the sum measured in the gain run, by bisection over −0.5 to 2 times the array's own capacitance.
+
+## Top plates
+
+The model bench prints what the top plates see. A side's array is its 512 units, the VCM unit among them, with the wiring between its top plate and its own bottom plates, which adds to the weights. Every other capacitance on the top plate is its parasitic: top_plate_parasitic_extracted_p_ff and _n_ff are the extraction's part, _pct the same in percent of the side's array, and top_plate_parasitic_p_pct and _n_pct add Cextra, so they hold the gate, the comparator and the wiring together. The plan's budget for that whole is 3% a side.
+
+When the array's netlist is the whole core, the bench also prints top_plate_coupling_worst_ff, the largest capacitor line between a top plate and a clocked or data net (SAMPLE, CLKC, CMP, CMPN, UP0 to UP8, DN0 to DN8 and the sampling gate's inner drive nets), and a line naming that net. The plan's budget is 0.05 fF, under which a 1.8 V edge moves a top plate by less than 0.01 LSB. A core netlist that lacks any of those nets fails, so that a net named otherwise is not passed over. On the array's own extraction there is no such net, and the bench says so in place of the figure.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| extraction's parasitic a side (fF) | 43.8 | 43.8 | 43.8 |
+| the same in percent of the array | 0.87 | 0.72 | 1.05 |
+| with Cextra, percent of the array | 3.01 | 2.60 | 3.44 |
+| Cextra (fF) | 108.3 | 114.3 | 99.8 |
+
+These are from `signoff sim signoff/tousar.toml model --corner CORNER` at each corner on commit 61dad18, with every block drawn and extracted on its own. The whole is over the 3% budget at tt and ff_hot. The extraction's part counts the top plate's 0.7 fF of wiring to VCM, which cdac_weights counts with the array, so its Cp reads 43.1 fF.
 
 ## Mismatch
 
@@ -89,4 +106,4 @@ The model bench (`python3 -m model.bench`) runs the five block runs and prints t
 
 ## Tests
 
-tests/test_model.py checks the equations on cases with known answers: an ideal array converts every code, a known gain and offset are reproduced in the code errors, the top plates keep their common mode, the extra capacitance is fitted back from steps made with it, the SNDR of an ideal 10-bit quantiser on a −0.5 dBFS sine is within 0.5 dB of 61.3 dB (6.02 · 10 + 1.76 − 0.5), and a missing or garbled netlist fails with a clear error. Two planted slips, a swapped capacitor weight and a sign error in VCM, are [[fault]] entries of signoff/tousar.toml that these tests catch.
+tests/test_model.py checks the equations on cases with known answers: an ideal array converts every code, a known gain and offset are reproduced in the code errors, the top plates keep their common mode, the extra capacitance is fitted back from steps made with it, the SNDR of an ideal 10-bit quantiser on a −0.5 dBFS sine is within 0.5 dB of 61.3 dB (6.02 · 10 + 1.76 − 0.5), and a missing or garbled netlist fails with a clear error. tests/test_netlists.py reads the small netlists in tests/cases/array: a flat core with its wiring booked and its couplings read, the array's own extraction, a schematic array and a netlist without an array, which fail. Two planted slips, a swapped capacitor weight and a sign error in VCM, are [[fault]] entries of signoff/tousar.toml that these tests catch.
