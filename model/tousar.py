@@ -185,8 +185,10 @@ def top_plate_figures(array, extra):
     """Each side's top-plate parasitic in fF and in percent of its array, and the worst coupling.
 
     The whole parasitic adds the fitted EXTRA to the extraction's wiring. The
-    worst coupling of a clocked or data net comes as a figure and a line that
-    names the net, and the array alone gives a line saying so instead.
+    worst coupling of a clocked or data wire comes as a figure and a line that
+    names the net, and the array alone gives a line saying so instead. The
+    sampling gate's own drive moves only at the sampling edges, where its
+    coupling is part of the gate's injection, so it is printed apart.
     """
     figures = {}
     for side in SIDES:
@@ -196,9 +198,12 @@ def top_plate_figures(array, extra):
         figures[f"top_plate_parasitic_{name}_pct"] = 100 * (parasitic + extra) / own
     if array.control is None:
         return figures, "top-plate coupling: the array's netlist holds no clocked or data net of the core"
-    value, net, plate = netlist.worst_coupling(array.control)
+    value, net, plate = netlist.worst_coupling(array.control, netlist.CONTROL)
     figures["top_plate_coupling_worst_ff"] = 1e15 * value
-    return figures, f"top-plate coupling: worst from {net} to {plate}"
+    drive, drive_net, drive_plate = netlist.worst_coupling(array.control, netlist.GATE_DRIVE)
+    figures["top_plate_gate_drive_coupling_ff"] = 1e15 * drive
+    return figures, (f"top-plate coupling: worst from {net} to {plate}, "
+                     f"and from the gate's drive {drive_net} to {drive_plate}")
 
 
 def full_scale(dac):

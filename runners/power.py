@@ -1,18 +1,26 @@
 """The power bench's post step: supply power, VREF energy and the codes of its conversions."""
 
+import argparse
 import os
 import sys
 
 from model import spice
 from model import tousar as model
 from tousar import netlist, waves
-from tousar.power import codes, measure, read, report
+from tousar.convert import PLATES
+from tousar.power import MACRO_PLATES, MACRO_SUPPLIES, SUPPLIES, codes, measure, read, report
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--macro", action="store_true",
+                        help="the extracted macro, whose logic has no supply of its own")
+    args = parser.parse_args(argv)
+    supplies, plates = (MACRO_SUPPLIES, MACRO_PLATES) if args.macro else (SUPPLIES, PLATES)
+
     folder = os.environ.get("SIGNOFF_DIR", ".")
     volts = {name: spice.corner_value(f"SIGNOFF_{name.upper()}") for name in ("vdd", "vref", "vcm")}
-    power, vref_energy = measure(waves.load_wrdata(os.path.join(folder, "power.txt")), volts)
+    power, vref_energy = measure(waves.load_wrdata(os.path.join(folder, "power.txt")), volts, supplies=supplies)
 
     printed = spice.figures(read(os.path.join(folder, "run.log")))
     driver = 1e-15 * spice.figure(printed, "driver_capacitance_ff", "the power run")
@@ -25,7 +33,8 @@ def main():
 
     for name, value in report(power, vref_energy, reference).items():
         print(f"{name} = {value:.6g}")
-    for name, value in codes(waves.load_wrdata(os.path.join(folder, "codes.txt")), volts["vref"]).items():
+    for name, value in codes(waves.load_wrdata(os.path.join(folder, "codes.txt")), volts["vref"],
+                             plates=plates).items():
         print(f"{name} = {value}")
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 FOLDER = Path(__file__).parents[1] / "layout"
-sys.path.insert(0, str(FOLDER))
+# after the project root, so that layout/tousar.py never shadows the tousar package
+sys.path.append(str(FOLDER))
 
 
 def load(name):

@@ -85,6 +85,17 @@ def test_measure_known_supplies():
     assert vref_energy == pytest.approx(0.6e-6 * 5e-6, rel=1e-3)
 
 
+def test_the_macro_has_no_logic_supply_of_its_own():
+    volts = {"vdd": 1.8, "vref": 1.2, "vcm": 0.6}
+    data = synthetic()
+    del data["i(vvdd_logic)"]
+    supplies, _ = power.measure(data, volts, supplies=power.MACRO_SUPPLIES)
+    assert set(supplies) == {"vdd", "vref", "vcm"}
+    assert supplies["vdd"] == pytest.approx(3.6e-6, rel=1e-3)
+    with pytest.raises(waves.WaveformError):
+        power.measure(data, volts)
+
+
 def test_measure_needs_five_conversions():
     with pytest.raises(waves.WaveformError):
         power.measure(synthetic(conversions=4), {"vdd": 1.8, "vref": 1.2, "vcm": 0.6})

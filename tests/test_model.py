@@ -105,7 +105,7 @@ def test_top_plate_figures_of_the_flat_core():
     assert figures["top_plate_parasitic_extracted_p_pct"] == pytest.approx(100 * 40.843e-15 / own)
     assert figures["top_plate_parasitic_n_pct"] == pytest.approx(100 * 140.324e-15 / own)
     assert figures["top_plate_coupling_worst_ff"] == pytest.approx(0.031)
-    assert named == "top-plate coupling: worst from CLKC to TOPP"
+    assert named.startswith("top-plate coupling: worst from CLKC to TOPP, and from the gate's drive ")
 
 
 def test_the_array_alone_gives_no_coupling_figure():

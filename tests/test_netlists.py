@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import re
+
 import pytest
 
 from tousar import netlist
@@ -91,6 +93,25 @@ def test_the_worst_coupling_is_picked_in_both_orders():
         (0.031e-15, "UP3", "TOPN"))
     assert netlist.worst_coupling({("A", "TOPP"): 1e-15, ("B", "TOPN"): 2e-15})[1] == "B"
     assert netlist.worst_coupling({("B", "TOPN"): 2e-15, ("A", "TOPP"): 1e-15})[1] == "B"
+
+
+def test_the_worst_coupling_of_some_nets_leaves_the_others_out():
+    coupling = {("XSAMPLE_SB", "TOPP"): 1.5e-15, ("CLKC", "TOPN"): 0.02e-15, ("SAMPLE", "TOPP"): 0.01e-15}
+    assert netlist.worst_coupling(coupling, netlist.CONTROL) == pytest.approx((0.02e-15, "CLKC", "TOPN"))
+    assert netlist.worst_coupling(coupling, netlist.GATE_DRIVE)[1] == "XSAMPLE_SB"
+    with pytest.raises(netlist.NetlistError):
+        netlist.worst_coupling(coupling, ("UP3",))
+
+
+def test_the_macro_flat_netlist_is_read_through_the_core_prefix():
+    text = flat_core().replace(".subckt tousar_analog", ".subckt tousar")
+    for net in ("TOPP", "TOPN", "VCM", "Xsample_S", "CMPN", *(f"B{s}{g}" for s in "PN" for g in range(9))):
+        text = re.sub(rf"(?<=\s){net}(?=\s)", f"xcore_{net}", text)
+    assert " TOPP " not in text and "xcore_TOPP" in text
+    array = netlist.array_weights(text)
+    core = netlist.array_weights(flat_core())
+    assert array.group_units("P") == core.group_units("P")
+    assert array.top_parasitic("TOPN") == pytest.approx(core.top_parasitic("TOPN"))
 
 
 def test_lower_case_names_are_read_alike():

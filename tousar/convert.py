@@ -73,7 +73,10 @@ def good_codes(codes, targets, tolerance=GOOD_TOLERANCE):
     return count
 
 
-def frames(data, nominal_step):
+PLATES = ("v(xdut.xcore.topp)", "v(xdut.xcore.topn)")
+
+
+def frames(data, nominal_step, plates=PLATES):
     """Code, residues before its ten decisions (D9 first) and unit step of each frame."""
     time = waves.trace(data, "time")
     clock = waves.trace(data, "v(clk)")
@@ -85,7 +88,7 @@ def frames(data, nominal_step):
     period = np.median(np.diff(rises))
 
     eoc = waves.crossings(time, waves.trace(data, "v(eoc)"), high, rising=True)
-    difference = waves.trace(data, "v(xdut.xcore.topp)") - waves.trace(data, "v(xdut.xcore.topn)")
+    difference = waves.trace(data, plates[0]) - waves.trace(data, plates[1])
     bits = [waves.trace(data, f"v(dout{bit})") for bit in range(10)]
 
     result = []

@@ -112,9 +112,21 @@ def mim_plates(fields):
     return nodes[0], nodes[1]
 
 
-def joins_plates(fields):
+def array_prefix(fields):
+    """The prefix of a MIM unit joining a top plate to a bottom plate of the same
+    instance, "" in the core or the array itself and "XCORE_" in the macro; else None."""
     plates = mim_plates(fields)
-    return plates is not None and any(top in TOPS and own_top(other) for top, other in (plates, plates[::-1]))
+    if plates is None:
+        return None
+    for top, other in (plates, plates[::-1]):
+        match = re.fullmatch(r"(.*)TOP([PN])", top)
+        if match and re.fullmatch(re.escape(match.group(1)) + r"B" + match.group(2) + r"[0-8]", other):
+            return match.group(1)
+    return None
+
+
+def joins_plates(fields):
+    return array_prefix(fields) is not None
 
 
 def find_array(text):
@@ -139,6 +151,14 @@ def element_nets(fields):
     return nodes[:2]
 
 
+def unprefixed(fields, prefix):
+    """An element line with the array's instance prefix taken off every node that has it."""
+    def strip(field):
+        upper = field.upper()
+        return field[len(prefix):] if "=" not in field and upper.startswith(prefix) else field
+    return [fields[0]] + [strip(field) for field in fields[1:]]
+
+
 @dataclass
 class Capacitors:
     """The array's MIM units by (top plate, other plate), every capacitor line summed by
@@ -157,6 +177,9 @@ def array_capacitors(text):
     capacitor lines, so a plate of the array without one fails.
     """
     name, ports, body = find_array(text)
+    prefix = next(found for found in map(array_prefix, body) if found is not None)
+    if prefix:
+        body = [unprefixed(fields, prefix) for fields in body]
     units, wiring, sizes, nets = Counter(), Counter(), set(), {port.upper() for port in ports}
     for fields in body:
         nets.update(element_nets(fields))
@@ -231,8 +254,11 @@ def control_coupling(top, nets):
     return {(net, plate): top[plate].get(net, 0.0) for net in names for plate in TOPS}
 
 
-def worst_coupling(coupling):
-    """The largest coupling as (farads, net, top plate), the first where two are equal."""
+def worst_coupling(coupling, nets=None):
+    """The largest coupling as (farads, net, top plate) from any of nets, or from
+    every net when none are given, the first where two are equal."""
+    if nets is not None:
+        coupling = {key: value for key, value in coupling.items() if key[0] in nets}
     if not coupling:
         raise NetlistError("no coupling to take the worst of")
     (net, plate), value = max(coupling.items(), key=lambda item: abs(item[1]))

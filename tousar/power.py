@@ -7,6 +7,10 @@ from tousar import convert, waves
 # supply, its source's current vector, and the voltage it is held at
 SUPPLIES = (("vdd", "i(vvdd)", "vdd"), ("logic", "i(vvdd_logic)", "vdd"),
             ("vref", "i(vvref)", "vref"), ("vcm", "i(vvcm)", "vcm"))
+
+# the macro's logic draws from VDD inside it, and its top plates are flat nets
+MACRO_SUPPLIES = tuple(supply for supply in SUPPLIES if supply[0] != "logic")
+MACRO_PLATES = ("v(xdut.xcore_topp)", "v(xdut.xcore_topn)")
 CONVERSIONS = 4
 BIN_CODES = tuple(128 + 256 * index for index in range(CONVERSIONS))
 SETTLE_CODE = 32
@@ -24,12 +28,12 @@ def window(data, conversions=CONVERSIONS):
     return ends[0], ends[conversions]
 
 
-def measure(data, volts, conversions=CONVERSIONS):
+def measure(data, volts, conversions=CONVERSIONS, supplies=SUPPLIES):
     """Mean power of each supply in W, and VREF energy per conversion in J."""
     time = waves.trace(data, "time")
     start, stop = window(data, conversions)
     power = {}
-    for name, vector, level in SUPPLIES:
+    for name, vector, level in supplies:
         delivered = -waves.charge(time, waves.trace(data, vector), start, stop)
         power[name] = volts[level] * delivered / (stop - start)
     vref_energy = power["vref"] * (stop - start) / conversions
@@ -48,9 +52,9 @@ def report(power, vref_energy, reference_energy):
     return figures
 
 
-def codes(data, vref, targets=(SETTLE_CODE,) + BIN_CODES):
+def codes(data, vref, targets=(SETTLE_CODE,) + BIN_CODES, plates=convert.PLATES):
     """Codes of every conversion, and how many are good, read as the convert bench reads them."""
-    measured = convert.frames(data, nominal_step=vref / 512)
+    measured = convert.frames(data, nominal_step=vref / 512, plates=plates)
     if len(measured) != len(targets):
         raise waves.WaveformError(f"{len(measured)} conversions, expected {len(targets)}")
     found = [code for code, _, _ in measured]
