@@ -155,14 +155,15 @@ def figures(route, reports, allowed=()):
             "corners": list(zip(corners, setup, hold))}
 
 
-def same_netlist(spice, verilog):
-    """Fail unless the simulated SPICE netlist has the cells of the netlist that the flow took."""
+def same_netlist(spice, routed):
+    """Fail unless the simulated SPICE netlist has the cells of the routed netlist, clock tree
+    and buffers included."""
     try:
-        misses = bench_figures.compare_netlists(spice, verilog)
+        misses = bench_figures.compare_netlists(spice, routed)
     except (bench_figures.BenchError, netlist_to_spice.NetlistError, OSError) as error:
         raise ReportError(str(error)) from None
     if misses:
-        raise ReportError("the flow did not route the simulated netlist: " + "; ".join(misses))
+        raise ReportError("the simulated netlist is not the routed one: " + "; ".join(misses))
 
 
 def read_cells(path):
@@ -199,26 +200,28 @@ def main(argv=None):
     parser.add_argument("--route", required=True, help="the route stage's metrics (JSON)")
     parser.add_argument("--unconstrained", action="append", default=[],
                         help="a port or pin that check_setup may list")
-    parser.add_argument("--spice", help="netlist that sign-off simulates ($SIGNOFF_NETLIST)")
+    parser.add_argument("--spice", help="netlist that sign-off simulates ($SIGNOFF_NETLIST), compared with --routed")
     parser.add_argument("--netlist", help="the synthesised netlist that the flow took")
     parser.add_argument("--routed", help="the routed netlist, compared with --netlist")
     parser.add_argument("reports", nargs="+", help="timing reports, one a corner")
     args = parser.parse_args(argv)
     try:
-        if (args.spice or args.routed) and not args.netlist:
-            raise ReportError("a SPICE or routed netlist needs the flow's netlist to compare with")
+        if args.routed and not args.netlist:
+            raise ReportError("a routed netlist needs the flow's netlist to compare with")
+        if args.spice and not args.routed:
+            raise ReportError("a SPICE netlist needs the routed netlist to compare with")
         if args.spice:
-            same_netlist(args.spice, args.netlist)
+            same_netlist(args.spice, args.routed)
         if args.routed:
             misses = lost_cells(args.netlist, args.routed)
             if misses:
-                raise ReportError("the routed netlist is not the simulated one: " + "; ".join(misses))
+                raise ReportError("the routed netlist differs from the synthesised one beyond buffers: " + "; ".join(misses))
         found = figures(args.route, args.reports, args.unconstrained)
     except ReportError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1
     if not args.spice:
-        print("note: no SPICE netlist given, so it was not compared with the flow's netlist")
+        print("note: no SPICE netlist given, so it was not compared with the routed netlist")
     if not args.routed:
         print("note: no routed netlist given, so it was not compared with the flow's netlist")
     for corner, setup, hold in found["corners"]:

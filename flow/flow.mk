@@ -20,7 +20,7 @@ $(FLOW_DONE): $(FLOW_SOURCES)
 # CLKC is CLK or SAMPLE through one gate, forwarded to the comparator as a clock. Nothing
 # downstream of it is clocked here, so check_setup may list it as unconstrained. The routed
 # netlist must keep every cell of the one the flow took, and under sign-off the simulated
-# SPICE netlist is compared with that one too.
+# SPICE netlist must have the cells of the routed one, clock tree and buffers included.
 flow-bench: $(FLOW_DONE)
 	$(PYTHON) flow/figures.py --route $(FLOW_LOGS)/5_2_route.json --unconstrained CLKC \
 	  --netlist $(FLOW_RESULTS)/1_2_yosys.v --routed $(FLOW_RESULTS)/6_final.v \

@@ -78,7 +78,7 @@ def spice_instances(path, top="tousar_sar", depth=0):
 
 
 def compare_netlists(spice_path, verilog_path):
-    """Misses between the simulated SPICE netlist and the synthesised Verilog it came from."""
+    """Misses between the simulated SPICE netlist and the Verilog netlist it came from."""
     instances = spice_instances(spice_path)
     if instances is None:
         raise BenchError(f"{spice_path} holds no tousar_sar")
@@ -96,7 +96,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("logs", nargs="+", help="bench logs, RTL first")
     parser.add_argument("--spice", help="netlist that sign-off simulates ($SIGNOFF_NETLIST)")
-    parser.add_argument("--verilog", default="build/logic/tousar_sar.v")
+    parser.add_argument("--verilog", default="build/flow/results/sky130hd/tousar_sar/base/6_final.v",
+                        help="the routed netlist that the SPICE netlist was cut from")
     args = parser.parse_args(argv)
 
     try:
@@ -115,7 +116,7 @@ def main(argv=None):
         for miss in misses:
             print(f"miss: stale SPICE netlist, {miss}")
     else:
-        print("note: no SPICE netlist given, so it was not compared with the synthesised one")
+        print("note: no SPICE netlist given, so it was not compared with the routed one")
     print(f"failures = {sum(figures['failures'] for _, figures in runs) + len(misses)}")
     print(f"reset_unknowns = {max(figures['reset_unknowns'] for _, figures in runs)}")
     return 0

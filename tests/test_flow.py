@@ -105,37 +105,58 @@ def test_unconstrained_port_must_be_named(capsys):
     assert found == {}
 
 
-def netlists(spice, verilog="small_netlist.v"):
-    return ["--spice", case(spice), "--netlist", str(ROOT / "tests" / "cases" / "logic" / verilog)]
-
-
-def test_simulated_netlist_matches_the_routed_one(capsys):
-    status = figures.main(netlists("simulated.spice") + ["--route", case("route_clean.json"),
-                          "--unconstrained", "CLKC", case("slow.rpt"), case("fast.rpt")])
-    assert status == 0
-    assert "setup_slack_ns = 52.942" in capsys.readouterr().out.splitlines()
-
-
-@pytest.mark.parametrize("spice, verilog", [
-    ("simulated_stale.spice", "small_netlist.v"),
-    ("simulated_missing.spice", "small_netlist.v"),
-    ("simulated.spice", "missing_netlist.v"),
-])
-def test_other_or_missing_netlist_fails(capsys, spice, verilog):
-    status = figures.main(netlists(spice, verilog) + ["--route", case("route_clean.json"),
-                          "--unconstrained", "CLKC", case("slow.rpt"), case("fast.rpt")])
-    assert status == 1
-    assert " = " not in capsys.readouterr().out
-
-
-def routed(name, synthesised="small_netlist.v"):
-    return ["--netlist", str(ROOT / "tests" / "cases" / "logic" / synthesised), "--routed", case(name)]
+def netlists(spice, routed="routed_buffered.v"):
+    return ["--spice", case(spice), "--netlist", str(ROOT / "tests" / "cases" / "logic" / "small_netlist.v"),
+            "--routed", case(routed)]
 
 
 def run_routed(capsys, argv):
     status = figures.main(argv + ["--route", case("route_clean.json"), "--unconstrained", "CLKC",
                                   case("slow.rpt"), case("fast.rpt")])
     return status, capsys.readouterr()
+
+
+def test_simulated_netlist_matches_the_routed_one(capsys):
+    status, out = run_routed(capsys, netlists("simulated_routed.spice"))
+    assert status == 0
+    assert "setup_slack_ns = 52.942" in out.out.splitlines()
+
+
+@pytest.mark.parametrize("spice, routed", [
+    ("simulated.spice", "routed_buffered.v"),           # the synthesised netlist, without the flow's buffers
+    ("simulated_stale.spice", "routed_buffered.v"),
+    ("simulated_missing.spice", "routed_buffered.v"),
+    ("simulated_routed.spice", "routed_missing.v"),
+])
+def test_other_or_missing_netlist_fails(capsys, spice, routed):
+    status, out = run_routed(capsys, netlists(spice, routed))
+    assert status == 1
+    assert " = " not in out.out
+
+
+def test_simulated_netlist_without_its_clock_buffer_fails(capsys, tmp_path):
+    text = (CASES / "simulated_routed.spice").read_text()
+    line = "Xclkbuf_0_CLK CLK VSS VSS VDD VDD clknet_0_CLK sky130_fd_sc_hd__clkbuf_4\n"
+    assert text.count(line) == 1
+    path = tmp_path / "simulated.spice"
+    path.write_text(text.replace(line, ""))
+    status, out = run_routed(capsys, ["--spice", str(path), "--netlist",
+                                        str(ROOT / "tests" / "cases" / "logic" / "small_netlist.v"),
+                                        "--routed", case("routed_buffered.v")])
+    assert status == 1
+    assert " = " not in out.out
+    assert "sky130_fd_sc_hd__clkbuf_4: 0 in the SPICE netlist, 1 in" in out.err
+
+
+def test_simulated_netlist_needs_the_routed_one(capsys):
+    status, out = run_routed(capsys, ["--spice", case("simulated_routed.spice"), "--netlist",
+                                        str(ROOT / "tests" / "cases" / "logic" / "small_netlist.v")])
+    assert status == 1
+    assert "routed netlist" in out.err
+
+
+def routed(name, synthesised="small_netlist.v"):
+    return ["--netlist", str(ROOT / "tests" / "cases" / "logic" / synthesised), "--routed", case(name)]
 
 
 def test_routed_netlist_may_add_buffers(capsys):
@@ -146,7 +167,7 @@ def test_routed_netlist_may_add_buffers(capsys):
 
 # edits of the routed case, each a slip between synthesis and the routed netlist
 LOST_CELL = ("""  sky130_fd_sc_hd__dfrtp_1 \\DN[4]\\sky130_fd_sc_hd__dfrtp_1  (
-    .CLK(CLK),
+    .CLK(clknet_0_CLK),
     .D(net2),
     .Q(DN[4]),
     .RESET_B(RST_N)

@@ -170,3 +170,78 @@ def test_command_line_writes_nothing_on_failure(tmp_path):
                             "--boundary", str(outputs[0]), "--cosim", str(outputs[1]), "--verilog", str(outputs[2])])
     assert status != 0
     assert not any(path.exists() for path in outputs)
+
+
+# the cosim case as the flow routes it: a clock tree of two levels on CLK, a buffer behind
+# CMP and a hold buffer on a register's data
+ROUTED_EDITS = [
+    ("  wire code;\n", """  wire code;
+  wire clock_root;
+  wire clock_leaf;
+  wire cmp_buffered;
+  wire scan_en_delayed;
+  sky130_fd_sc_hd__clkbuf_4 clkbuf_0_CLK (
+    .A(CLK),
+    .X(clock_root)
+  );
+  sky130_fd_sc_hd__clkbuf_4 clkbuf_1_0__f_CLK (
+    .A(clock_root),
+    .X(clock_leaf)
+  );
+  sky130_fd_sc_hd__clkbuf_4 load_slew1 (
+    .A(CMP),
+    .X(cmp_buffered)
+  );
+  sky130_fd_sc_hd__clkbuf_4 hold2 (
+    .A(SCAN_EN),
+    .X(scan_en_delayed)
+  );
+"""),
+    ("    .D(CMP),", "    .D(cmp_buffered),"),
+    ("""  sky130_fd_sc_hd__dfrtp_1 \\UP[0]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(CLK),""", """  sky130_fd_sc_hd__dfrtp_1 \\UP[0]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(clock_leaf),"""),
+    ("""  sky130_fd_sc_hd__dfrtp_1 \\code\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(CLK),
+    .D(SCAN_EN),""", """  sky130_fd_sc_hd__dfrtp_1 \\code\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(clock_leaf),
+    .D(scan_en_delayed),"""),
+]
+
+
+def routed_netlist(tmp_path, edits=ROUTED_EDITS):
+    text = NETLIST.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "routed.v"
+    path.write_text(text)
+    return path
+
+
+def test_routed_clock_tree_and_comparator_buffer_stay_transistors(tmp_path):
+    boundary, cosim, verilog = split(netlist=routed_netlist(tmp_path))
+    kept = set(instances(boundary))
+    registers = {f"XUP_{bit}" for bit in range(9)} | {f"XDN_{bit}" for bit in range(9)} | {"XSAMPLE"}
+    assert kept == registers | {"Xcomparator_clock", "Xn001", "Xclkbuf_0_CLK", "Xclkbuf_1_0__f_CLK", "Xload_slew1"}
+    in_icarus = re.findall(r"^  (sky130_fd_sc_hd__\w+) (\w+) \(", verilog, re.MULTILINE)
+    assert [name for cell, name in in_icarus if cell == "sky130_fd_sc_hd__clkbuf_4"] == ["Xhold2"]
+    assert "XDOUT_0" in [name for _, name in in_icarus]
+    # the leaf reaches the register in Icarus through a bridge, the buffered CMP too
+    into = bridged(cosim, "Ainto_")
+    assert "clock_leaf" in into and "cmp_buffered" in into
+    assert "clock_root" not in into and "CMP" not in into
+
+
+def test_unrouted_netlist_keeps_no_clock_buffer():
+    boundary, _, _ = split()
+    assert not [name for name, line in instances(boundary).items() if line[-1].endswith("clkbuf_4")]
+
+
+def test_clock_tree_tracing_stops_at_a_register(tmp_path):
+    # a clock buffer behind a register's output is data, not tree
+    edits = ROUTED_EDITS + [("    .A(CLK),\n    .X(clock_root)", "    .A(code),\n    .X(clock_root)")]
+    boundary, _, verilog = split(netlist=routed_netlist(tmp_path, edits))
+    kept = set(instances(boundary))
+    assert {"Xclkbuf_0_CLK", "Xclkbuf_1_0__f_CLK"} <= kept
+    assert "Xcode " in verilog

@@ -16,7 +16,7 @@ EXTRACTED = CASES / "extracted"
 
 
 def spice(netlist=NETLIST, extracted=EXTRACTED):
-    text, _ = writer.write_spice(str(netlist), str(LIBERTY), str(extracted))
+    text, _, _ = writer.write_spice(str(netlist), str(LIBERTY), str(extracted))
     return text
 
 
@@ -118,3 +118,46 @@ def test_command_line_fails_without_netlist(tmp_path, capsys):
 def test_command_line_lists_cells(capsys):
     assert writer.main([str(NETLIST), "--list-cells"]) == 0
     assert capsys.readouterr().out.split() == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1"]
+
+
+PLACED = CASES / "placed.def"
+KIT = CASES / "kit_cells.spice"
+
+
+def placed_spice(placed=PLACED, kit=KIT):
+    return writer.write_spice(str(NETLIST), str(LIBERTY), str(EXTRACTED), str(placed), str(kit))
+
+
+def test_placed_cells_without_devices_are_left_out():
+    text, _, left_out = placed_spice()
+    assert left_out == {"sky130_fd_sc_hd__fill_2": 1, "sky130_fd_sc_hd__tapvpwrvgnd_1": 2}
+    assert "* Placed but left out, holding no devices: 1 sky130_fd_sc_hd__fill_2, " \
+           "2 sky130_fd_sc_hd__tapvpwrvgnd_1" in text.splitlines()
+    assert "tapvpwrvgnd" not in text.split(".ends tousar_sar")[0].split(".subckt tousar_sar")[1]
+
+
+def copy_placed(tmp_path, old, new):
+    text = PLACED.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "placed.def"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("FILLER_0_12 sky130_fd_sc_hd__fill_2", "DECAP_0_12 sky130_fd_sc_hd__decap_3", "holds 2 devices"),
+    ("FILLER_0_12 sky130_fd_sc_hd__fill_2", "FILLER_0_12 sky130_fd_sc_hd__fill_8", "have no sky130_fd_sc_hd__fill_8"),
+    ("_002_ sky130_fd_sc_hd__nand2_1", "_002_ sky130_fd_sc_hd__nand2_2", "fewer sky130_fd_sc_hd__nand2_1"),
+    ("END COMPONENTS\n", "", "no complete COMPONENTS"),
+    ("COMPONENTS 7 ;", "COMPONENTS 8 ;", "lists 7 components where it declares 8"),
+])
+def test_placed_cell_with_devices_or_garbled_design_fails(tmp_path, old, new, message):
+    with pytest.raises(writer.NetlistError, match=message):
+        placed_spice(placed=copy_placed(tmp_path, old, new))
+
+
+def test_command_line_needs_the_kit_with_the_placed_design(tmp_path):
+    with pytest.raises(SystemExit):
+        writer.main([str(NETLIST), "--liberty", str(LIBERTY), "--extracted", str(EXTRACTED),
+                     "--placed", str(PLACED), "--output", str(tmp_path / "out.spice")])
+    assert not (tmp_path / "out.spice").exists()

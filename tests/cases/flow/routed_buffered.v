@@ -20,14 +20,19 @@ module tousar_sar(CLK, UP, RST_N, TEST_EN, SCAN_EN, SCAN_IN, CMP, SAMPLE, CLKC, 
   wire _000_;
   wire net1;
   wire net2;
+  wire clknet_0_CLK;
   wire [9:0] code;
   sky130_fd_sc_hd__nand2_1 _001_ (
     .A(TEST_EN),
     .B(SCAN_EN),
     .Y(_000_)
   );
+  sky130_fd_sc_hd__clkbuf_4 clkbuf_0_CLK (
+    .A(CLK),
+    .X(clknet_0_CLK)
+  );
   sky130_fd_sc_hd__dfrtp_1 \code[9]\sky130_fd_sc_hd__dfrtp_1  (
-    .CLK(CLK),
+    .CLK(clknet_0_CLK),
     .D(_000_),
     .Q(code[9]),
     .RESET_B(RST_N)
@@ -46,7 +51,7 @@ module tousar_sar(CLK, UP, RST_N, TEST_EN, SCAN_EN, SCAN_IN, CMP, SAMPLE, CLKC, 
     .X(net2)
   );
   sky130_fd_sc_hd__dfrtp_1 \DN[4]\sky130_fd_sc_hd__dfrtp_1  (
-    .CLK(CLK),
+    .CLK(clknet_0_CLK),
     .D(net2),
     .Q(DN[4]),
     .RESET_B(RST_N)

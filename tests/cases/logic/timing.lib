@@ -168,4 +168,37 @@ library ("timing") {
       }
     }
   }
+  cell ("sky130_fd_sc_hd__clkbuf_4") {
+    pin ("A") { capacitance : 0.0024; direction : "input"; }
+    pin ("X") {
+      direction : "output";
+      timing () {
+        related_pin : "A";
+        cell_rise ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.2, 0.2", \
+            "0.2, 0.2");
+        }
+        cell_fall ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.12, 0.12", \
+            "0.12, 0.12");
+        }
+        rise_transition ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.04, 0.04", \
+            "0.04, 0.04");
+        }
+        fall_transition ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.03, 0.03", \
+            "0.03, 0.03");
+        }
+      }
+    }
+  }
 }
