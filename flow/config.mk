@@ -7,8 +7,8 @@ KIT_LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = tousar_sar
 export PLATFORM    = sky130hd
 
-# The flow takes the netlist of make logic in place of its own synthesis, so that it
-# routes the very netlist that the benches simulate.
+# The flow takes the synthesised netlist of make logic in place of its own synthesis, and
+# the benches simulate the routed netlist that it writes from it.
 export VERILOG_FILES       = $(PROJECT_ROOT)/rtl/tousar_sar.sv
 export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/logic/tousar_sar.v
 export SDC_FILE            = $(FLOW_SOURCE)/tousar_sar.sdc

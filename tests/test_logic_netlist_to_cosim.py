@@ -219,18 +219,32 @@ def routed_netlist(tmp_path, edits=ROUTED_EDITS):
     return path
 
 
-def test_routed_clock_tree_and_comparator_buffer_stay_transistors(tmp_path):
+def test_routed_comparator_buffer_stays_transistors_and_the_tree_runs_in_icarus(tmp_path):
     boundary, cosim, verilog = split(netlist=routed_netlist(tmp_path))
     kept = set(instances(boundary))
     registers = {f"XUP_{bit}" for bit in range(9)} | {f"XDN_{bit}" for bit in range(9)} | {"XSAMPLE"}
-    assert kept == registers | {"Xcomparator_clock", "Xn001", "Xclkbuf_0_CLK", "Xclkbuf_1_0__f_CLK", "Xload_slew1"}
+    assert kept == registers | {"Xcomparator_clock", "Xn001", "Xload_slew1"}
     in_icarus = re.findall(r"^  (sky130_fd_sc_hd__\w+) (\w+) \(", verilog, re.MULTILINE)
-    assert [name for cell, name in in_icarus if cell == "sky130_fd_sc_hd__clkbuf_4"] == ["Xhold2"]
+    assert sorted(name for cell, name in in_icarus if cell == "sky130_fd_sc_hd__clkbuf_4") == [
+        "Xclkbuf_0_CLK", "Xclkbuf_1_0__f_CLK", "Xhold2"]
     assert "XDOUT_0" in [name for _, name in in_icarus]
-    # the leaf reaches the register in Icarus through a bridge, the buffered CMP too
-    into = bridged(cosim, "Ainto_")
-    assert "clock_leaf" in into and "cmp_buffered" in into
-    assert "clock_root" not in into and "CMP" not in into
+    assert "cmp_buffered" in bridged(cosim, "Ainto_") and "CMP" not in bridged(cosim, "Ainto_")
+
+
+def test_clock_tree_delay_reaches_the_boundary_and_the_registers_behind_it(tmp_path):
+    _, plain, _ = split()
+    _, cosim, _ = split(netlist=routed_netlist(tmp_path))
+    # the leaf leaves Icarus after both buffers (rise 0.2 ns each, fall 0.12 ns each),
+    # without the clock-to-output delay that a gate gets
+    assert "clock_leaf" in bridged(cosim, "Afrom_")
+    assert model(cosim, "delay_clock_leaf")["rise_delay"] == "0.4n"
+    assert model(cosim, "delay_clock_leaf")["fall_delay"] == "0.24n"
+    # a register on the leaf moves after the tree's rise, on both of its output's edges
+    for edge in ("rise_delay", "fall_delay"):
+        before = float(model(plain, "delay_SCAN_OUT")[edge].rstrip("n"))
+        assert float(model(cosim, "delay_SCAN_OUT")[edge].rstrip("n")) == pytest.approx(before + 0.4)
+    # a register clocked straight from CLK keeps its own delay
+    assert model(cosim, "delay_EOC") == model(plain, "delay_EOC")
 
 
 def test_unrouted_netlist_keeps_no_clock_buffer():
@@ -239,9 +253,8 @@ def test_unrouted_netlist_keeps_no_clock_buffer():
 
 
 def test_clock_tree_tracing_stops_at_a_register(tmp_path):
-    # a clock buffer behind a register's output is data, not tree
+    # buffers behind a register's output carry a clock, but no delay of a tree before them
     edits = ROUTED_EDITS + [("    .A(CLK),\n    .X(clock_root)", "    .A(code),\n    .X(clock_root)")]
-    boundary, _, verilog = split(netlist=routed_netlist(tmp_path, edits))
-    kept = set(instances(boundary))
-    assert {"Xclkbuf_0_CLK", "Xclkbuf_1_0__f_CLK"} <= kept
-    assert "Xcode " in verilog
+    _, cosim, _ = split(netlist=routed_netlist(tmp_path, edits))
+    assert model(cosim, "delay_clock_leaf")["rise_delay"] == "0.4n"
+    assert "Ainto_CLK" in cosim

@@ -174,6 +174,7 @@ library ("timing") {
       direction : "output";
       timing () {
         related_pin : "A";
+        timing_sense : "positive_unate";
         cell_rise ("del_2_2") {
           index_1("0.01, 0.5");
           index_2("0.001, 0.1");

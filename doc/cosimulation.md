@@ -1,16 +1,18 @@
 # Co-simulated logic
 
-The synthesised logic holds about 2,300 of the converter's 2,800 MOSFETs and takes nearly all of a transient's time. The convert bench therefore runs most of tousar_sar in Icarus through ngspice's d_cosim, and keeps as kit transistors every cell where the logic meets an analog block. The power bench still runs every logic cell as transistors, because the specification counts the logic as kit cells.
+The logic holds about 2,300 of the converter's 2,800 MOSFETs and takes nearly all of a transient's time. The convert bench therefore runs most of tousar_sar in Icarus through ngspice's d_cosim, and keeps as kit transistors every cell where the logic meets an analog block. The power bench still runs every logic cell as transistors, because the specification counts the logic as kit cells.
 
 ## What runs where
 
-logic/netlist_to_cosim.py cuts the synthesised netlist (build/logic/tousar_sar.v) in two, so the co-simulation can never drift from the gate netlist that the power bench simulates.
+logic/netlist_to_cosim.py cuts the routed netlist that the flow writes (build/flow/results/sky130hd/tousar_sar/base/6_final.v) in two, so the co-simulation can never drift from the gate netlist that the power bench simulates, and both carry the clock tree and the buffers that the flow added. `make logic` therefore runs the flow first.
 
 | part | cells | file |
 |---|---|---|
-| kept as extracted kit cells | the flip-flops driving UP8 .. UP0, DN8 .. DN0 and SAMPLE, the OR gate that makes CLKC, and every cell with an input on CMP (including the DOUT0 flip-flop) | build/logic/tousar_sar_boundary.spice |
-| Icarus | everything else, with the kit's functional cell models | build/logic/tousar_sar_cosim.v, compiled to tousar_sar_cosim.vvp |
+| kept as extracted kit cells | the flip-flops driving UP8 .. UP0, DN8 .. DN0 and SAMPLE, the OR gate that makes CLKC, and every cell with an input on CMP (three mux2i_1 and the flow's clkbuf_4 behind CMP) | build/logic/tousar_sar_boundary.spice |
+| Icarus | everything else, the clock tree included, with the kit's functional cell models | build/logic/tousar_sar_cosim.v, compiled to tousar_sar_cosim.vvp |
 | bridges and the d_cosim instance | tousar_sar_cosim, with the ports of tousar_sar | build/logic/tousar_sar_cosim.spice |
+
+The buffer behind CMP feeds eight cells in Icarus, the DOUT0 flip-flop among them, so CMP itself still loads only transistors. The clock tree and the clock gates run in Icarus, where every register then takes its clock at the same instant, as it did before the flow added the tree. Their delays sit in the output buffers instead (see below).
 
 No bridge drives or loads an analog block. Bridges connect Icarus only to kit cells or to the bench's pins (DOUT9 .. DOUT1, EOC, DEC and SCAN_OUT out; CLK, RST_N, TEST_EN, SCAN_EN and SCAN_IN in, after their 50 ohm). The script stops if a cell in Icarus would load CMP or drive an input of an analog block, or if UP, DN or SAMPLE is not driven by a register.
 

@@ -4,14 +4,14 @@ The SAR logic, tousar_sar, is placed and routed by the kit's stock OpenROAD flow
 
 ## Netlist
 
-ORFS does not synthesise the RTL here. It takes build/logic/tousar_sar.v from `make logic` (SYNTH_NETLIST_FILES), which is the netlist that the benches simulate as kit cells, so the layout and the simulations describe the same logic. Two settings keep that netlist whole:
+ORFS does not synthesise the RTL here. It takes build/logic/tousar_sar.v from Yosys (SYNTH_NETLIST_FILES), and `make logic` then cuts the SPICE netlists that the benches simulate from the routed netlist that the flow writes (6_final.v), so the layout and the simulations describe the same logic, clock tree and buffers included. Two settings keep the synthesised netlist whole:
 
 - The delay cells that the RTL puts on each DN bit (hold_delay) are set dont_touch before global placement (flow/global_place.tcl). Otherwise remove_buffers takes all nine out.
 - The ports are not buffered (DONT_BUFFER_PORTS). The registers that drive UP, DN and SAMPLE then sit right at the analog blocks' inputs, as in simulation.
 
-The routed netlist is therefore the synthesised one plus buffers. On the clock-gated logic these are the nine clock-tree buffers, four hold buffers (a dlygate4sd3_1 after RST_N, after SCAN_IN and before EOC, and a buf_16 that drives the reset net), two buf_2 from timing-driven placement, and one clkbuf_4 (load_slew8) behind CMP. figures.py checks this on every run. Every instance of the synthesised netlist must be in the routed one with the same cell, and only buffers and delay cells may be added, or the bench fails. Under sign-off it also checks that the SPICE netlist being simulated has the cells of the synthesised one.
+The routed netlist is therefore the synthesised one plus buffers. On the clock-gated logic these are the nine clock-tree buffers, four hold buffers (a dlygate4sd3_1 after RST_N, after SCAN_IN and before EOC, and a buf_16 that drives the reset net), two buf_2 from timing-driven placement, and one clkbuf_4 (load_slew8) behind CMP. figures.py checks this on every run. Every instance of the synthesised netlist must be in the routed one with the same cell, and only buffers and delay cells may be added, or the bench fails. Under sign-off it also checks that the SPICE netlist being simulated has the cells of the routed one, so a netlist without the tree or any buffer of the flow fails the bench.
 
-The buffer behind CMP comes from the repair after global routing. CMP has 11 loads on the clock-gated logic, one more than before, and with the nor2_1 that the SDC gives as its driver the net broke the slew and capacitance limits. So in the layout CMP loads one clkbuf_4, where the simulated netlist has it drive its 11 gates directly.
+The buffer behind CMP comes from the repair after global routing. CMP has 11 loads on the clock-gated logic, one more than before, and with the nor2_1 that the SDC gives as its driver the net broke the slew and capacitance limits. So in the layout CMP drives three mux2i_1 and one clkbuf_4, which drives the other eight loads, and the benches simulate it so.
 
 ## Floorplan
 
@@ -76,7 +76,7 @@ The first row comes from the current script on a fresh run of the flow of commit
 
 The clock network of the gated logic still draws more than that of the 3-gate logic, because OpenSTA counts the clock gates in it, and the nine new gates take about 0.08 uW each with CLK at every edge. What they save shows up in the flip-flops: the sequential part falls from 2.96 to 2.14 uW at OpenSTA's rates, and from 2.79 to 1.61 uW at conversion rates. At conversion rates the routed logic draws 0.47 uW less than before, close to the 0.61 uW that the power bench found with every cell as transistors.
 
-The power bench simulates the synthesised netlist with CLK driven by the bench's source, so it sees no tree. The nine tree buffers, with the wire and pins they drive, take 1.2 uW (conversion rates) to 1.3 uW (OpenSTA's rates) of the estimate above, and the bench's logic supply leaves that out.
+The nine tree buffers, with the wire and pins they drive, take 1.2 uW (conversion rates) to 1.3 uW (OpenSTA's rates) of the estimate above. The power bench now simulates the routed netlist with every cell as transistors, so its logic supply carries the tree, the hold and placement buffers and the buffer behind CMP. `signoff sim signoff/tousar.toml power --corner tt` read 5.292 uW for the logic, 1.156 uW more than the 4.136 uW of the synthesised netlist in the timed CI run of commit 26b4a41, which is close to OpenSTA's figure for the tree. The wires in that simulation are still the estimated loads of the SPICE netlist, not the routed extraction.
 
 ## Corners
 
@@ -108,4 +108,4 @@ flow/picture.py drew the picture from that run's 6_final.gds (`make flow-picture
 
 ## Not covered
 
-The GDS was not checked here by Magic or KLayout DRC, nor by LVS. The router's own DRC and antenna counts are the only layout checks the bench reads. The benches simulate the synthesised netlist, so the clock tree, the hold and placement buffers and the buffer behind CMP are judged only by the timing above and the power estimate.
+The GDS was not checked here by Magic or KLayout DRC, nor by LVS. The router's own DRC and antenna counts are the only layout checks the bench reads. The benches simulate the routed netlist with estimated wire loads, not the routed wires, so the clock tree's skew in simulation comes from its cells alone. In the co-simulated benches the tree runs in Icarus, and its delay is taken from the tt Liberty (the design note on the co-simulated logic).
