@@ -258,3 +258,17 @@ def test_clock_tree_tracing_stops_at_a_register(tmp_path):
     _, cosim, _ = split(netlist=routed_netlist(tmp_path, edits))
     assert model(cosim, "delay_clock_leaf")["rise_delay"] == "0.4n"
     assert "Ainto_CLK" in cosim
+
+
+def test_gated_clock_adds_the_gate_to_the_tree(tmp_path):
+    edits = ROUTED_EDITS + [
+        ("  wire code;\n", "  wire code;\n  wire gated;\n  sky130_fd_sc_hd__dlclkp_1 gate (\n    .CLK(clock_leaf),\n"
+                           "    .GATE(SCAN_EN),\n    .GCLK(gated)\n  );\n"),
+        ("""  sky130_fd_sc_hd__dfrtp_1 \\DN[1]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(CLK),""", """  sky130_fd_sc_hd__dfrtp_1 \\DN[1]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(gated),"""),
+    ]
+    _, cosim, _ = split(netlist=routed_netlist(tmp_path, edits))
+    # two buffers (rise 0.2 ns, fall 0.12 ns each), then the gate (0.15 ns, 0.17 ns)
+    assert model(cosim, "delay_gated")["rise_delay"] == "0.55n"
+    assert model(cosim, "delay_gated")["fall_delay"] == "0.41n"

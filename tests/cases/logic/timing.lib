@@ -202,4 +202,39 @@ library ("timing") {
       }
     }
   }
+  cell ("sky130_fd_sc_hd__dlclkp_1") {
+    pin ("CLK") { capacitance : 0.0018; direction : "input"; }
+    pin ("GATE") { capacitance : 0.0017; direction : "input"; }
+    pin ("GCLK") {
+      direction : "output";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : "positive_unate";
+        cell_rise ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.15, 0.15", \
+            "0.15, 0.15");
+        }
+        cell_fall ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.17, 0.17", \
+            "0.17, 0.17");
+        }
+        rise_transition ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.04, 0.04", \
+            "0.04, 0.04");
+        }
+        fall_transition ("del_2_2") {
+          index_1("0.01, 0.5");
+          index_2("0.001, 0.1");
+          values("0.03, 0.03", \
+            "0.03, 0.03");
+        }
+      }
+    }
+  }
 }
