@@ -170,3 +170,105 @@ def test_command_line_writes_nothing_on_failure(tmp_path):
                             "--boundary", str(outputs[0]), "--cosim", str(outputs[1]), "--verilog", str(outputs[2])])
     assert status != 0
     assert not any(path.exists() for path in outputs)
+
+
+# the cosim case as the flow routes it: a clock tree of two levels on CLK, a buffer behind
+# CMP and a hold buffer on a register's data
+ROUTED_EDITS = [
+    ("  wire code;\n", """  wire code;
+  wire clock_root;
+  wire clock_leaf;
+  wire cmp_buffered;
+  wire scan_en_delayed;
+  sky130_fd_sc_hd__clkbuf_4 clkbuf_0_CLK (
+    .A(CLK),
+    .X(clock_root)
+  );
+  sky130_fd_sc_hd__clkbuf_4 clkbuf_1_0__f_CLK (
+    .A(clock_root),
+    .X(clock_leaf)
+  );
+  sky130_fd_sc_hd__clkbuf_4 load_slew1 (
+    .A(CMP),
+    .X(cmp_buffered)
+  );
+  sky130_fd_sc_hd__clkbuf_4 hold2 (
+    .A(SCAN_EN),
+    .X(scan_en_delayed)
+  );
+"""),
+    ("    .D(CMP),", "    .D(cmp_buffered),"),
+    ("""  sky130_fd_sc_hd__dfrtp_1 \\UP[0]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(CLK),""", """  sky130_fd_sc_hd__dfrtp_1 \\UP[0]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(clock_leaf),"""),
+    ("""  sky130_fd_sc_hd__dfrtp_1 \\code\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(CLK),
+    .D(SCAN_EN),""", """  sky130_fd_sc_hd__dfrtp_1 \\code\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(clock_leaf),
+    .D(scan_en_delayed),"""),
+]
+
+
+def routed_netlist(tmp_path, edits=ROUTED_EDITS):
+    text = NETLIST.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "routed.v"
+    path.write_text(text)
+    return path
+
+
+def test_routed_comparator_buffer_stays_transistors_and_the_tree_runs_in_icarus(tmp_path):
+    boundary, cosim, verilog = split(netlist=routed_netlist(tmp_path))
+    kept = set(instances(boundary))
+    registers = {f"XUP_{bit}" for bit in range(9)} | {f"XDN_{bit}" for bit in range(9)} | {"XSAMPLE"}
+    assert kept == registers | {"Xcomparator_clock", "Xn001", "Xload_slew1"}
+    in_icarus = re.findall(r"^  (sky130_fd_sc_hd__\w+) (\w+) \(", verilog, re.MULTILINE)
+    assert sorted(name for cell, name in in_icarus if cell == "sky130_fd_sc_hd__clkbuf_4") == [
+        "Xclkbuf_0_CLK", "Xclkbuf_1_0__f_CLK", "Xhold2"]
+    assert "XDOUT_0" in [name for _, name in in_icarus]
+    assert "cmp_buffered" in bridged(cosim, "Ainto_") and "CMP" not in bridged(cosim, "Ainto_")
+
+
+def test_clock_tree_delay_reaches_the_boundary_and_the_registers_behind_it(tmp_path):
+    _, plain, _ = split()
+    _, cosim, _ = split(netlist=routed_netlist(tmp_path))
+    # the leaf leaves Icarus after both buffers (rise 0.2 ns each, fall 0.12 ns each),
+    # without the clock-to-output delay that a gate gets
+    assert "clock_leaf" in bridged(cosim, "Afrom_")
+    assert model(cosim, "delay_clock_leaf")["rise_delay"] == "0.4n"
+    assert model(cosim, "delay_clock_leaf")["fall_delay"] == "0.24n"
+    # a register on the leaf moves after the tree's rise, on both of its output's edges
+    for edge in ("rise_delay", "fall_delay"):
+        before = float(model(plain, "delay_SCAN_OUT")[edge].rstrip("n"))
+        assert float(model(cosim, "delay_SCAN_OUT")[edge].rstrip("n")) == pytest.approx(before + 0.4)
+    # a register clocked straight from CLK keeps its own delay
+    assert model(cosim, "delay_EOC") == model(plain, "delay_EOC")
+
+
+def test_unrouted_netlist_keeps_no_clock_buffer():
+    boundary, _, _ = split()
+    assert not [name for name, line in instances(boundary).items() if line[-1].endswith("clkbuf_4")]
+
+
+def test_clock_tree_tracing_stops_at_a_register(tmp_path):
+    # buffers behind a register's output carry a clock, but no delay of a tree before them
+    edits = ROUTED_EDITS + [("    .A(CLK),\n    .X(clock_root)", "    .A(code),\n    .X(clock_root)")]
+    _, cosim, _ = split(netlist=routed_netlist(tmp_path, edits))
+    assert model(cosim, "delay_clock_leaf")["rise_delay"] == "0.4n"
+    assert "Ainto_CLK" in cosim
+
+
+def test_gated_clock_adds_the_gate_to_the_tree(tmp_path):
+    edits = ROUTED_EDITS + [
+        ("  wire code;\n", "  wire code;\n  wire gated;\n  sky130_fd_sc_hd__dlclkp_1 gate (\n    .CLK(clock_leaf),\n"
+                           "    .GATE(SCAN_EN),\n    .GCLK(gated)\n  );\n"),
+        ("""  sky130_fd_sc_hd__dfrtp_1 \\DN[1]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(CLK),""", """  sky130_fd_sc_hd__dfrtp_1 \\DN[1]\\sky130_fd_sc_hd__dfrtp_1   (
+    .CLK(gated),"""),
+    ]
+    _, cosim, _ = split(netlist=routed_netlist(tmp_path, edits))
+    # two buffers (rise 0.2 ns, fall 0.12 ns each), then the gate (0.15 ns, 0.17 ns)
+    assert model(cosim, "delay_gated")["rise_delay"] == "0.55n"
+    assert model(cosim, "delay_gated")["fall_delay"] == "0.41n"
