@@ -18,7 +18,8 @@ LOGIC_COSIM   := $(LOGIC_BUILD)/tousar_sar_boundary.spice $(LOGIC_BUILD)/tousar_
 
 .PHONY: logic logic-bench
 
-logic: $(LOGIC_BUILD)/tousar_sar.v $(LOGIC_BUILD)/tousar_sar.spice $(LOGIC_COSIM) $(LOGIC_BUILD)/tousar_sar_cosim.vvp
+logic: $(LOGIC_BUILD)/tousar_sar.v $(LOGIC_BUILD)/tousar_sar.spice $(LOGIC_BUILD)/tousar_sar_lvs.spice \
+       $(LOGIC_COSIM) $(LOGIC_BUILD)/tousar_sar_cosim.vvp
 
 $(LOGIC_BUILD)/tousar_sar.v: rtl/tousar_sar.sv logic/synth.tcl
 	mkdir -p $(LOGIC_BUILD)
@@ -32,6 +33,11 @@ $(LOGIC_BUILD)/tousar_sar.spice: $(LOGIC_FLOWN) logic/netlist_to_spice.py
 	  signoff extract signoff/tousar.toml $$cells
 	python3 logic/netlist_to_spice.py $(LOGIC_ROUTED).v --liberty $(LOGIC_LIBERTY) \
 	  --extracted build/extracted --placed $(LOGIC_ROUTED).def --kit-spice $(LOGIC_KIT_SPICE) --output $@
+
+# The macro's LVS takes the same instances with the kit's own cells
+$(LOGIC_BUILD)/tousar_sar_lvs.spice: $(LOGIC_BUILD)/tousar_sar.spice
+	python3 logic/netlist_to_spice.py $(LOGIC_ROUTED).v --liberty $(LOGIC_LIBERTY) \
+	  --extracted build/extracted --placed $(LOGIC_ROUTED).def --kit-spice $(LOGIC_KIT_SPICE) --lvs --output $@
 
 # Co-simulation: the cells at the analog boundary and the clock tree as transistors, the rest
 # for Icarus, cut from the same netlist. The SPICE netlist comes first for its extracted cells.

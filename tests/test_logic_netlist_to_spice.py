@@ -81,6 +81,16 @@ def test_cells_are_appended_once_each():
     assert len(re.findall(r"^\.subckt sky130_fd_sc_hd__dfrtp_1 ", text, re.MULTILINE)) == 1
 
 
+def test_lvs_netlist_holds_the_same_instances_and_nothing_else():
+    full = spice()
+    lvs, _, _ = writer.write_spice(str(NETLIST), str(LIBERTY), str(EXTRACTED), lvs=True)
+    body = full[full.index(".subckt tousar_sar"):full.index(".ends tousar_sar")]
+    instances = [line for line in body.splitlines() if line.startswith("X")]
+    assert instances and [line for line in lvs.splitlines() if line.startswith("X")] == instances
+    assert not re.search(r"^C", lvs, re.MULTILINE)
+    assert re.findall(r"^\.subckt (\S+)", lvs, re.MULTILINE) == ["tousar_sar"]
+
+
 def test_missing_extraction_fails(tmp_path):
     (tmp_path / "sky130_fd_sc_hd__nand2_1.spice").write_text(
         (EXTRACTED / "sky130_fd_sc_hd__nand2_1.spice").read_text())
