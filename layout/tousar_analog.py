@@ -62,8 +62,9 @@ SHIELD_TAB_ROW = 5
 # Channel straps, offsets from the axis
 VDD_STRAP = (-11.6, -10.8)
 VSS_STRAP = (10.8, 11.6)
-CLKC_DROP = (-10.35, -10.05)
+CLKC_DROP = (-12.35, -12.05)
 CMP_DROP = (-9.55, -9.25)
+CMPN_DROP = (9.25, 9.55)
 VCM_RISER = (13.2, 14.0)
 
 # Drivers in one row under the buses, P from group 8 inward, N mirrored
@@ -83,11 +84,15 @@ JOG = (-70.45, -70.15)
 # Risers clear of the array's metal 2 drops, which sit in its column gaps
 RISER_X = {("P", 6): 60.135, ("P", 5): 70.735, ("N", 5): 229.085}
 
-# Control tracks under the driver row, top down
+# Control tracks under the driver row, top down. CMPN runs as CMP's twin, so that
+# the comparator's two outputs carry the same wiring, and VSS tracks keep CLKC's
+# edges off CMP and the data.
 TRACK_FIRST = ROW_BOTTOM - 1.2
 TRACK_PITCH = 0.8
 TRACK = 0.4
-TRACKS = [name for group in range(8, -1, -1) for name in (f"UP{group}", f"DN{group}")] + ["CLKC", "CMP"]
+DATA = [name for group in range(8, -1, -1) for name in (f"UP{group}", f"DN{group}")]
+TRACKS = DATA + ["SHIELD_OUTPUTS", "CMP", "CMPN", "SHIELD_CLOCK", "CLKC"]
+SHIELDS = ("SHIELD_OUTPUTS", "SHIELD_CLOCK")
 
 # SAMPLE runs above the array and down its right side
 SAMPLE_RUN = (9.0, 9.4)
@@ -168,6 +173,8 @@ def channel_supplies(c):
     bar_x, bottom, top = VDD_BAR
     via(c, (left + right) / 2, (bottom + top) / 2, "met1", "met2")
     c.box("met2", (left + right) / 2, bottom, AXIS + bar_x + 0.1, top)
+    # and its mirror image, so that the latch's two sides see the same metal
+    c.box("met2", AXIS - bar_x - 0.1, bottom, mirrored((left + right) / 2), top)
 
     # VSS on metal 2, because it crosses the VDD rail
     left, right = AXIS + VSS_STRAP[0], AXIS + VSS_STRAP[1]
@@ -183,12 +190,25 @@ def channel_supplies(c):
 
 
 def comparator_outputs(c):
-    """CLKC and CMP leave the comparator's left side and drop to their tracks."""
-    for (bar_x, bottom, top), (left, right), name in ((CLKC_BAR, CLKC_DROP, "CLKC"), (OUT_BAR, CMP_DROP, "CMP")):
-        c.box("met2", AXIS + left, bottom, AXIS + bar_x + 0.1, top)
+    """CLKC and CMP leave the comparator's left side, CMPN its right, and drop to their tracks.
+
+    CLKC drops beyond the VDD strap, 2.3 um from CMP, because side by side the
+    two took 17.6 fF from each other.
+    """
+    outn_bar = (-OUT_BAR[0], OUT_BAR[1], OUT_BAR[2])
+    for (bar_x, bottom, top), (left, right), name in ((CLKC_BAR, CLKC_DROP, "CLKC"), (OUT_BAR, CMP_DROP, "CMP"),
+                                                      (outn_bar, CMPN_DROP, "CMPN")):
+        outer = AXIS + (left if bar_x < 0 else right)
+        into_bar = AXIS + bar_x + (0.1 if bar_x < 0 else -0.1)
+        c.box("met2", min(outer, into_bar), bottom, max(outer, into_bar), top)
         track = track_y(name)
         c.box("met2", AXIS + left, track - 0.2, AXIS + right, top)
         via(c, AXIS + (left + right) / 2, track, "met2", "met3")
+
+    # CLKC's bar runs on to the right as far as to the left, because CLKC over one
+    # side of the latch alone moved the converter's threshold by -0.8 mV
+    bar_x, bottom, top = CLKC_BAR
+    c.box("met2", AXIS - bar_x - 0.1, bottom, AXIS - CLKC_DROP[0], top)
 
 
 def track_y(name):
@@ -230,14 +250,20 @@ def drivers(layout, top, c):
 
     # the array's VSS frame down to the row's VSS rail
     vss_rail = ROW_BOTTOM + (RAILS["VSS"][1] + RAILS["VSS"][2]) / 2
-    c.box("met4", 0.7, vss_rail - 0.25, 1.3, -58.0)
+    # and on down to the VSS tracks
+    c.box("met4", 0.7, track_y(SHIELDS[-1]) - 0.25, 1.3, -58.0)
     via(c, 1.0, vss_rail, "met1", "met4")
+    for name in SHIELDS:
+        via(c, 1.0, track_y(name), "met3", "met4")
+        reach[name] = 1.0
 
     reach["CLKC"] = AXIS + CLKC_DROP[0]
-    reach["CMP"] = AXIS + CMP_DROP[0]
+    reach["CMP"] = reach["CMPN"] = AXIS + CMP_DROP[0]
     for name in TRACKS:
         y = track_y(name)
         c.box("met3", reach[name] - 0.2, y - TRACK / 2, RIGHT, y + TRACK / 2)
+        if name in SHIELDS or name == "CMPN":
+            continue
         c.pin("met3", name, RIGHT - 1.0, y - TRACK / 2, RIGHT, y + TRACK / 2)
 
 

@@ -133,3 +133,21 @@ The comparator's energy split expected exactly one device a part, and the redraw
 
 ## Co-simulated logic lost under a folder with capitals
 The convert bench writes its own deck, with the co-simulation's model file as an absolute path in sim_args. ngspice lowercases that string, so in a clone under /tmp/tmp.oW89TJxuEl the logic never loaded, the bench found no conversions at tt and hung at ff_hot. Every earlier run had been in folders without capitals. The runner now links each model file into the run folder as cosimN.vvp and names it by that relative path, as signoff does for its own decks.
+
+## Core's first checks
+The first drawing of tousar_analog failed DRC and LVS. Each top plate left the array through a via4 on a unit's own metal 4, and Magic then extracted that unit's top plate as a net of its own, so LVS found 22 MIM devices against 20. The via4 now lands on a pad on the column bridge in the row gap below the unit. The metal 3 shield under the comparator's input hops came 0.25 um from the input tabs' via pads, against 0.3 um, and now keeps 0.34 um.
+
+## Routed logic's pins begin inside the block
+The macro's metal 3 stubs into the routed logic's left pins stopped at the pins' centres, 0.4 um inside the block's edge, while the router's metal 3 at each pin begins at 0.46 um. The stubs and the pins were 0.06 um apart, which Magic and KLayout flagged as spacing errors, and LVS found every analog net of the logic open. The stubs now run to the pins' inner edges, 0.8 um in.
+
+## Kit cells that fail Magic's rules
+Magic's full rules found licon.8a errors in the flow's routed GDS, three of them, inside the kit's a2111oi_0 and buf_16, which the flow's own checks do not run. The macro carries every cell of the routed block, so synthesis leaves out a2111oi cells and the flow's hold repair leaves out buf_16. The routed block then passed both rule decks.
+
+## Macro script shadowed the measurement package
+The layout tests put layout/ first on Python's path, and once layout/tousar.py existed, every test that imports the tousar package imported the macro's script instead and stopped at collection. The layout folder now goes after the project root.
+
+## LEF origin read the other way
+The first LEF writer put the negated boundary corner in FOREIGN, reading the point as the GDS origin's place in the macro. KLayout's LEF reader places the foreign cell at minus that point, so the point is where the macro's origin lies in the GDS cell. A copy of the driver moved by (5, 7.5) then showed that signoff's lef check, like Magic's LEF reader, ignores the point and compares the LEF with the GDS as drawn. The macro is therefore drawn with its boundary at the GDS origin, where FOREIGN is 0 0, and the writer warns when it is not.
+
+## Routed clock tree as transistors skewed the co-simulated registers
+The first cut of the routed netlist kept the clock tree's clkbuf_4 cells as transistors. The convert bench at tt then saw EOC every 8 cycles and codes of 0 to 63, and stopped at the second frame after 545 s of CPU. Icarus switches its registers 1 ps after their clock, and with the tree in SPICE its registers took their clocks through separate bridges from four leaves, each crossing VDD/2 at its own time, so some registers saw others' new values at the same edge. The tree and the clock gates now run in Icarus, which clocks every register at one instant, with their Liberty delays at tt in the output bridges. The same bench then gave the nine codes of the synthesised netlist at all three corners.
