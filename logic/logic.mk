@@ -39,10 +39,11 @@ $(LOGIC_BUILD)/tousar_sar_lvs.spice: $(LOGIC_BUILD)/tousar_sar.spice
 	python3 logic/netlist_to_spice.py $(LOGIC_ROUTED).v --liberty $(LOGIC_LIBERTY) \
 	  --extracted build/extracted --placed $(LOGIC_ROUTED).def --kit-spice $(LOGIC_KIT_SPICE) --lvs --output $@
 
-# Co-simulation: the cells at the analog boundary and the clock tree as transistors, the rest
-# for Icarus, cut from the same netlist. The SPICE netlist comes first for its extracted cells.
-$(LOGIC_COSIM) &: $(LOGIC_FLOWN) $(LOGIC_BUILD)/tousar_sar.spice logic/netlist_to_cosim.py logic/netlist_to_spice.py
-	python3 logic/netlist_to_cosim.py $(LOGIC_ROUTED).v --liberty $(LOGIC_LIBERTY) --extracted build/extracted \
+# Co-simulation: the cells at the analog boundary as transistors, the rest for Icarus, cut
+# from the synthesised netlist. A cut from the routed one lost the test-mode decision in the
+# testmode bench (doc/cosimulation.md). The SPICE netlist comes first for its extracted cells.
+$(LOGIC_COSIM) &: $(LOGIC_BUILD)/tousar_sar.v $(LOGIC_BUILD)/tousar_sar.spice logic/netlist_to_cosim.py logic/netlist_to_spice.py
+	python3 logic/netlist_to_cosim.py $< --liberty $(LOGIC_LIBERTY) --extracted build/extracted \
 	  --boundary $(LOGIC_BUILD)/tousar_sar_boundary.spice --cosim $(LOGIC_BUILD)/tousar_sar_cosim.spice \
 	  --verilog $(LOGIC_BUILD)/tousar_sar_cosim.v
 

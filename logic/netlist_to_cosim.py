@@ -95,9 +95,8 @@ class Liberty:
                     related = re.search(r'related_pin\s*:\s*"?(\w+)"?', timing)
                     tables = {kind: table(inner) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
                               for _, inner in groups(timing, kind)[:1]}
-                    sense = re.search(r'timing_sense\s*:\s*"?(\w+)"?', timing)
                     if related and len(tables) == 4:
-                        arcs[related.group(1)] = {**tables, "sense": sense.group(1) if sense else None}
+                        arcs[related.group(1)] = tables
                 pins[pin] = {"direction": direction.group(1) if direction else None,
                              "capacitance": float(capacitance.group(1)) if capacitance else 0.0,
                              "arcs": arcs}
@@ -120,12 +119,7 @@ class Liberty:
         tables = self.cell(cell)[output]["arcs"].get(related)
         if tables is None:
             return None
-        return {kind: interpolate(*tables[kind], INPUT_TRANSITION_NS, load_pf) for kind in tables if kind != "sense"}
-
-    def buffers(self, cell, output, related):
-        """True where OUTPUT follows RELATED without inverting it."""
-        tables = self.cell(cell)[output]["arcs"].get(related)
-        return tables is not None and tables["sense"] == "positive_unate"
+        return {kind: interpolate(*tables[kind], INPUT_TRANSITION_NS, load_pf) for kind in tables}
 
     def arcs(self, cell, output, load_pf):
         return [self.arc(cell, output, related, load_pf) for related in self.cell(cell)[output]["arcs"]]
@@ -167,48 +161,6 @@ def connect(netlist_path, liberty):
         if port not in nets or nets[port].driver is None:
             raise spice.NetlistError(f"output {port} has no driver")
     return instances, nets, pin_nodes
-
-
-def clock_buffers(instances, nets, pin_nodes, liberty):
-    """Buffers of the clock tree, traced back from every clock pin to the tree's source."""
-    found = set()
-    for index, (_, _, pins) in enumerate(instances):
-        if "CLK" not in pins:
-            continue
-        net = nets[pin_nodes[index, "CLK"]]
-        while net.driver is not None:
-            driver, output = net.driver
-            cell, _, driver_pins = instances[driver]
-            inputs = [pin for pin in driver_pins if liberty.direction(cell, pin) == "input"]
-            if (driver in found or "CLK" in driver_pins or len(inputs) != 1
-                    or not liberty.buffers(cell, output, inputs[0])):
-                break
-            found.add(driver)
-            net = nets[pin_nodes[driver, inputs[0]]]
-    return found
-
-
-def clock_arrivals(instances, nets, pin_nodes, liberty, clocking):
-    """Rise and fall delay in ns from the clock's source to each net that a cell of CLOCKING
-    (clock buffers and clock gates) drives, each cell at its load; zero for any other net."""
-    arrivals = {}
-
-    def arrival(node):
-        net = nets[node]
-        if net.driver is None or net.driver[0] not in clocking:
-            return 0.0, 0.0
-        if node not in arrivals:
-            index, output = net.driver
-            cell, name, pins = instances[index]
-            source = "CLK" if "CLK" in pins else next(pin for pin in pins if liberty.direction(cell, pin) == "input")
-            arc = liberty.arc(cell, output, source, net_load_pf(net, instances, liberty))
-            if arc is None:
-                raise spice.NetlistError(f"{name} ({cell}) has no timing arc from {source}")
-            rise, fall = arrival(pin_nodes[index, source])
-            arrivals[node] = rise + arc["cell_rise"], fall + arc["cell_fall"]
-        return arrivals[node]
-
-    return {node: arrival(node) for node in nets}
 
 
 def boundary_cells(instances, nets):
@@ -324,14 +276,8 @@ def split(netlist_path, liberty_path, extracted_dir, script_name="logic/netlist_
             raise spice.NetlistError(f"{name} ({cell}) has no timing arc from CLK")
     if not registers:
         raise spice.NetlistError("Icarus runs no register")
-    # Icarus runs the clock tree and the clock gates with no delay, so every output adds the
-    # clock's delay to the cell that starts its path.
-    gates = {index for index, (_, _, pins) in enumerate(instances)
-             if index not in boundary and "CLK" in pins and "D" not in pins}
-    clocking = (clock_buffers(instances, nets, pin_nodes, liberty) - boundary) | gates
-    insertion = clock_arrivals(instances, nets, pin_nodes, liberty, clocking)
     clock_to_output = min(
-        insertion[pin_nodes[index, "CLK"]][0] + (arc["cell_rise"] + arc["cell_fall"]) / 2
+        (arc["cell_rise"] + arc["cell_fall"]) / 2
         for index in registers
         for pin in instances[index][2] if liberty.direction(instances[index][0], pin) == "output"
         for arc in [liberty.arc(instances[index][0], pin, "CLK", output_load(instances, nets, liberty, index, pin))]
@@ -366,10 +312,8 @@ def split(netlist_path, liberty_path, extracted_dir, script_name="logic/netlist_
         "",
         "* Out of Icarus",
         "* Each buffer's delay and each bridge's edges are the delay and output transition of the cell",
-        "* that drives the net (tt Liberty, at its load). A clock buffer's or clock gate's delay is the",
-        "* clock's whole delay to its output, and a register's adds the clock's rise at its clock pin.",
-        "* A gate's delay adds the earliest that any register's output moves, for the path in Icarus",
-        "* before it.",
+        "* that drives the net (tt Liberty, at its load). A gate's delay adds the clock-to-output delay",
+        "* of the fastest register, for the path in Icarus before it.",
     ]
     for net in from_icarus:
         index, pin = net.driver
@@ -384,12 +328,7 @@ def split(netlist_path, liberty_path, extracted_dir, script_name="logic/netlist_
         # Icarus runs its cells with no delay, so a gate's output also waits for the
         # register that starts its path. Without it, the boundary flip-flops' data moved
         # within their hold time at ss_cold.
-        if index in clocking:
-            rise_delay, fall_delay = insertion[net.node]
-        elif "CLK" in instances[index][2]:
-            rise_delay += insertion[pin_nodes[index, "CLK"]][0]
-            fall_delay += insertion[pin_nodes[index, "CLK"]][0]
-        else:
+        if "CLK" not in instances[index][2]:
             rise_delay += clock_to_output
             fall_delay += clock_to_output
         cosim.append(f"Adelay_{net.node} digital_{net.node} delayed_{net.node} delay_{net.node}")

@@ -4,14 +4,14 @@ The SAR logic, tousar_sar, is placed and routed by the kit's stock OpenROAD flow
 
 ## Netlist
 
-ORFS does not synthesise the RTL here. It takes build/logic/tousar_sar.v from Yosys (SYNTH_NETLIST_FILES), and `make logic` then cuts the SPICE netlists that the benches simulate from the routed netlist that the flow writes (6_final.v), so the layout and the simulations describe the same logic, clock tree and buffers included. Two settings keep the synthesised netlist whole:
+ORFS does not synthesise the RTL here. It takes build/logic/tousar_sar.v from Yosys (SYNTH_NETLIST_FILES), and `make logic` then writes the power bench's SPICE netlist and the macro's LVS netlist from the routed netlist that the flow writes (6_final.v), so the layout and those simulations describe the same logic, clock tree and buffers included. The co-simulated benches still take the synthesised netlist (the design note on the co-simulated logic). Two settings keep the synthesised netlist whole:
 
 - The delay cells that the RTL puts on each DN bit (hold_delay) are set dont_touch before global placement (flow/global_place.tcl). Otherwise remove_buffers takes all nine out.
 - The ports are not buffered (DONT_BUFFER_PORTS). The registers that drive UP, DN and SAMPLE then sit right at the analog blocks' inputs, as in simulation.
 
 The routed netlist is therefore the synthesised one plus buffers. On the clock-gated logic these are the nine clock-tree buffers, four hold buffers (a dlygate4sd3_1 after RST_N, after SCAN_IN and before EOC, and a buf_16 that drives the reset net), two buf_2 from timing-driven placement, and one clkbuf_4 (load_slew8) behind CMP. figures.py checks this on every run. Every instance of the synthesised netlist must be in the routed one with the same cell, and only buffers and delay cells may be added, or the bench fails. Under sign-off it also checks that the SPICE netlist being simulated has the cells of the routed one, so a netlist without the tree or any buffer of the flow fails the bench.
 
-The buffer behind CMP comes from the repair after global routing. CMP has 11 loads on the clock-gated logic, one more than before, and with the nor2_1 that the SDC gives as its driver the net broke the slew and capacitance limits. So in the layout CMP drives three mux2i_1 and one clkbuf_4, which drives the other eight loads, and the benches simulate it so.
+The buffer behind CMP comes from the repair after global routing. CMP has 11 loads on the clock-gated logic, one more than before, and with the nor2_1 that the SDC gives as its driver the net broke the slew and capacitance limits. So in the layout CMP drives three mux2i_1 and one clkbuf_4, which drives the other eight loads. The power benches simulate it so, while in the co-simulated benches CMP drives its 11 gates directly.
 
 ## Floorplan
 
@@ -108,4 +108,4 @@ flow/picture.py drew the picture from that run's 6_final.gds (`make flow-picture
 
 ## Not covered
 
-The GDS was not checked here by Magic or KLayout DRC, nor by LVS. The router's own DRC and antenna counts are the only layout checks the bench reads. The benches simulate the routed netlist with estimated wire loads, not the routed wires, so the clock tree's skew in simulation comes from its cells alone. In the co-simulated benches the tree runs in Icarus, and its delay is taken from the tt Liberty (the design note on the co-simulated logic).
+The flow bench reads only the router's own DRC and antenna counts. The GDS is checked whole inside the macro (signoff/tousar_macro.toml, the macro layout note): Magic and KLayout DRC, and LVS against the routed netlist as kit cells. Magic's full rules found licon.8a errors in the kit's a2111oi_0 and buf_16, so synthesis and hold repair now leave those two out. The power bench of signoff/tousar.toml simulates the routed netlist with estimated wire loads, and the macro's power run the routed wires as extracted.

@@ -28,14 +28,18 @@ Each top plate leaves the array on metal 5, over the array's ring of dummies, fr
 |---|---|
 | BP8..BP0, BN8..BN0 | each driver's plate output up a metal 2 riser to its group's metal 3 bus, three risers moved sideways clear of the array's own metal 2 drops |
 | UP8..UP0, DN8..DN0 | metal 3 tracks under the driver row, each driver input down a metal 2 stub to its track; the N drivers take UP and DN crossed |
-| CLKC, CMP | from the comparator's left side down the channel on metal 2 to the two lowest tracks |
+| CLKC | from the comparator's left side, beyond the VDD strap, down the channel on metal 2 to the lowest track; its bar runs on to the right as far, with nothing beyond |
+| CMP, CMPN | CMP from the comparator's left side and CMPN from its right, mirror images, down the channel to two tracks side by side of the same length; CMPN ends at the core's edge |
+| VSS tracks | one between the data and the comparator's outputs, one between those and CLKC, tied to the array's ring frame |
 | SAMPLE | up from the gate on metal 3, along the array's top edge 2.6 um above it and down its right side |
 | VINP, VINN | metal 2 straight up from the gate to the top edge |
-| VDD | metal 1 strap down the channel's left from the gate's rail to the comparator and the driver row's rail |
+| VDD | metal 1 strap down the channel's left from the gate's rail to the comparator and the driver row's rail; the stub into the comparator's VDD bar has a mirror image on the right |
 | VSS | metal 2 strap down the channel's right from the comparator to the driver row's rail; the gate's rail up to the array's VSS strap; the array's ring frame down to the driver row on metal 4 |
 | VREF, VCM | the driver row's abutted rails, 1.8 and 1.3 um wide, out to the left edge; VCM up to the array's VCM bus in the channel |
 
-Between the core and the logic each of the 21 nets has its own metal 2 column, with metal 3 into the core's pin and the logic's. The logic's own VDD and VSS straps on metal 5 run out to the rings' right sides, and the core's rails to their left sides. The logic's other pins run out on metal 3 to the right edge.
+Between the core and the logic each of the 21 nets has its own metal 2 column, with metal 3 into the core's pin and the logic's. CMP's column and CLKC's each keep an empty column from their neighbours.
+
+The comparator is sensitive to fractions of a femtofarad on one side of its latch, so every wire that leaves it has a mirror image on the other side. With CLKC and the VDD stub on the left only, OA took 0.054 fF more from CLKC and 0.045 fF more from VDD than OB, and the converter's threshold moved by −0.8 mV (doc/failures.md). The logic's own VDD and VSS straps on metal 5 run out to the rings' right sides, and the core's rails to their left sides. The logic's other pins run out on metal 3 to the right edge.
 
 ## Checks
 
