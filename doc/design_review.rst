@@ -212,8 +212,15 @@ pending list.
        readers find the array by its nets and fail on a netlist without wiring
        capacitance, and a signoff sim run shows how a block bench is served
        once the parent is listed.
-     - Open. The macro's assembly brings the convert, model and power benches
-       on the extracted core and the reader's test.
+     - tousar_analog is drawn and listed with its layout in signoff/tousar.toml.
+       A signoff sim run of comparator_offset and comparator_noise with the
+       core listed read the comparator's own extraction (8.333 mV, 0.239 mV
+       rms, as before), and the model bench lists the core and the comparator,
+       each extracted. The readers find the array by its nets, also through
+       the macro's instance prefix, and tests/test_netlists.py and
+       tests/test_model.py show a schematic array and a netlist with no array
+       failing. Convert, testmode, power and the model ran on the extracted
+       core at every corner in the CI of commit 742a72d.
    * - G3
      - A registered START would move frame 0 from 208 ns to 625 ns, so the
        convert transient would end before its ninth code and the testmode

@@ -18,36 +18,37 @@ The input is sampled on the top plates of two binary arrays of 512 cap_mim_m3_1 
 
 ## Results
 
-The capacitor array, the sampling gate, the bottom-plate driver and the comparator are drawn (layout/), each DRC clean in Magic and KLayout and matched in netgen by a configuration of its own, and every converter bench simulates Magic's extraction of all four. The wiring between the blocks is still an estimate until the macro is assembled. In convert and testmode the synthesised logic runs in Icarus through ngspice's d_cosim, with every kit cell at a boundary to an analog block kept as extracted transistors. The power bench runs every logic cell as transistors. SNDR and DNL come from the error and energy model (doc/model.md), which takes the extracted array's capacitances and block runs at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient.
+The macro is drawn whole: the capacitor array, the sampling gate, the 18 bottom-plate drivers and the comparator placed and wired as the analog core tousar_analog, and the core and the routed logic inside a VDD and VSS ring (layout/tousar_analog.py, layout/tousar.py). The core and the macro are DRC clean in Magic and KLayout and matched in netgen, the macro against its schematic with the routed logic as kit cells, and `make layout` writes the macro's GDS and its LEF. Every converter bench simulates Magic's extraction of the whole core, so the wiring between the blocks is in every figure. In convert and testmode the synthesised logic runs in Icarus through ngspice's d_cosim, with every kit cell at a boundary to an analog block kept as extracted transistors. The power bench runs the routed logic, its clock tree included, with every cell as transistors, and signoff/tousar_macro.toml simulates the extracted macro, its logic as transistors, for the macro's own power row. SNDR and DNL come from the error and energy model (the model note), which takes the extracted core's capacitances and block runs at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient.
 
-The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs in doc/ gives the commit, the CPU time and the main figures of each. Every figure in the table comes from the timed CI run of commit 26b4a41, whose `.ci/run` took 16 minutes and 4,856 s of CPU in all against the budget of 10,000 s. The datasheet (doc/datasheet.md) has every figure with its source and run, and the main curves.
+The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs gives the commit, the CPU time and the main figures of each. Every figure in the table comes from the timed CI run of commit 742a72d, whose `.ci/run` took 44 minutes and 8,905 s of CPU in all against the budget of 10,000 s. The datasheet has every figure with its source and run, and the main curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted blocks | convert, CI of commit 26b4a41 |
-| endpoint-fit error, resolved codes (LSB) | 0.295 | 0.448 | 0.593 | 1 | extracted blocks | convert, CI of commit 26b4a41 |
-| model against transistors, DC code errors (LSB) | 0.236 | 0.152 | 0.223 | 0.5 | extracted blocks and model | convert, CI of commit 26b4a41 |
-| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.9 | 58.4 | 60.3 | 56 at the worst corner (stretch 59) | model on the extracted blocks | model, CI of commit 26b4a41 |
-| DNL, worst of 200 mismatch draws (LSB) | 0.150 | 0.138 | 0.165 | 0.6 | model on the extracted array | model, CI of commit 26b4a41 |
-| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.344 | 0.031 | 0.5 | extracted blocks | testmode, CI of commit 26b4a41 |
-| total power at 200 kS/s (uW) | 6.736 | | | 10 (stretch 6, missed) | extracted blocks | power, CI of commit 26b4a41 |
-| VREF energy against the model's closed form (%) | 5.64 | | | 15 | extracted blocks and model | power, CI of commit 26b4a41 |
-| routed logic: violations, worst setup and hold slack (ns) | 0, 55.570, 0.125 | | | 0, ≥ 0, ≥ 0 | layout of the logic, worst of the slow and fast corners, 5% derate | flow, CI of commit 26b4a41 |
-| comparator offset, worst of 30 seeds (mV) | 8.33 | | | 10 | extracted comparator | comparator_offset, CI of commit 26b4a41 |
-| comparator noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | 0.8 | extracted comparator | comparator_noise, CI of commit 26b4a41 |
-| held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI of commit 26b4a41 |
-| driver settling, group 8, worst of the moves (LSB) | 2.0e-12 | 8.6e-5 | 8.6e-5 | 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI of commit 26b4a41 |
-| array DNL without mismatch (LSB) | 0.076 | 0.063 | 0.092 | 0.6 | extracted array | signoff/tousar_cdac.toml, CI of commit 26b4a41 |
+| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted core | convert, CI of commit 742a72d |
+| endpoint-fit error, resolved codes (LSB) | 0.283 | 0.496 | 0.666 | 1 | extracted core | convert, CI of commit 742a72d |
+| model against transistors, DC code errors (LSB) | 0.199 | 0.124 | 0.163 | 0.5 | extracted core and model | convert, CI of commit 742a72d |
+| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.9 | 58.4 | 60.0 | 56 at the worst corner (stretch 59, missed) | model on the extracted core | model, CI of commit 742a72d |
+| DNL, worst of 200 mismatch draws (LSB) | 0.133 | 0.124 | 0.144 | 0.6 | model on the extracted core | model, CI of commit 742a72d |
+| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.031 | 0.031 | 0.5 | extracted core | testmode, CI of commit 742a72d |
+| total power at 200 kS/s (uW) | 8.199 | | | 10 (stretch 6, missed) | extracted core, routed logic as transistors | power, CI of commit 742a72d |
+| total power of the extracted macro at 200 kS/s (uW) | 9.040 | | | 10 (stretch 6, missed) | extracted macro, logic included | power, signoff/tousar_macro.toml, CI of commit 742a72d |
+| VREF energy against the model's closed form (%) | 7.03 | | | 15 | extracted core and model | power, CI of commit 742a72d |
+| routed logic: violations, worst setup and hold slack (ns) | 0, 55.323, 0.123 | | | 0, ≥ 0, ≥ 0 | layout of the logic, worst of the slow and fast corners, 5% derate | flow, CI of commit 742a72d |
+| comparator offset, worst of 30 seeds (mV) | 8.33 | | | 10 | extracted comparator | comparator_offset, CI of commit 742a72d |
+| comparator noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | 0.8 | extracted comparator | comparator_noise, CI of commit 742a72d |
+| held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI of commit 742a72d |
+| driver settling, group 8, worst of the moves (LSB) | 5.2e-13 | 8.6e-5 | 8.6e-5 | 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI of commit 742a72d |
+| array DNL without mismatch (LSB) | 0.076 | 0.063 | 0.092 | 0.6 | extracted array | signoff/tousar_cdac.toml, CI of commit 742a72d |
+| worst coupling of a clocked or data wire to a top plate (fF) | 0.0061 | 0.0061 | 0.0061 | 0.05 (the plan's budget) | extracted core | model, CI of commit 742a72d |
+| top-plate parasitic a side, with the gate's and comparator's devices (% of the array) | 3.17 | 2.74 | 3.64 | 3 (the plan's budget, missed) | extracted core and model | model, CI of commit 742a72d |
+| macro size (um) | 416.2 x 130.8 | | | 0.1 mm² (the plan's budget) | layout | make layout, CI of commit 742a72d |
+| DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, 0, match | macro layout | signoff/tousar_macro.toml, CI of commit 742a72d |
 
-![Layout of the capacitor array](doc/layout_cdac.png)
+The macro as layout/tousar.py draws it, 416 x 131 um (`make layout-picture`): the array's two sides with the sampling gate and the comparator between them, the driver row and its control tracks below, and the routed logic on the right, inside the VSS and VDD rings.
 
-The comparator, the sampling gate and one driver, as their scripts draw them (layout/plot_blocks.py, `make layout-picture`):
+![Layout of the macro](doc/layout_macro.png)
 
-![Layouts of the comparator, the sampling gate and a driver](doc/layout_blocks.png)
-
-![Routed SAR logic](doc/flow_logic.png)
-
-The logic is placed and routed by the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners, as the design note on its layout describes. The block benches at the crossings of the supply and temperature ranges (doc/crossings.md) were run again on the drawn blocks. signoff/pending lists every open item.
+The logic is placed and routed by the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners, as the design note on its layout describes. The block benches at the crossings of the supply and temperature ranges were run again on the drawn blocks (the crossings note). signoff/pending lists every open item.
 
 ## Using it
 
@@ -55,7 +56,7 @@ Two commands do all of the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and the array, and converts the nine DC inputs on transistors at typical, printing the codes |
+| `make` | builds the logic through the flow and draws every layout, then converts the nine DC inputs on the extracted core at typical, printing the codes |
 | `make check` | builds everything from source, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 Longer runs outside CI, with results recorded in doc/:
@@ -66,7 +67,8 @@ Longer runs outside CI, with results recorded in doc/:
 | `make testmode-null` | T(512), the null check, and T(256), then T(513) with one test frame 0.6 V below it, at every corner |
 | `make crossings` | the shortest bench of each analog block at the crossings of the supply and temperature ranges |
 | `make crossings-convert` | the converter at the two crossings where the block figures moved most |
-| `make layout`, `make layout-picture` | the drawn blocks' GDS under build/layout, and their pictures in doc/ |
+| `make layout`, `make layout-picture` | the drawn blocks', the core's and the macro's GDS and the macro's LEF under build/layout, and their pictures in doc/ |
+| `make pin-table` | the macro's pin table, printed from its LEF |
 | `make convert-between` | the converter and the model on nine inputs between the nine of the convert bench, at every corner |
 | `make plots` | the model and convert benches at typical, then the datasheet's curves in doc/ (needs matplotlib) |
 | `make flow`, `make flow-picture` | the logic through the kit's OpenROAD flow under build/flow, and its picture in doc/ |
@@ -79,7 +81,7 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 | folder | content |
 |---|---|
 | analog/ | the top levels and one SPICE subcircuit a block, and the array's generator |
-| layout/ | one klayout.db script a drawn block, the layers they share, and the scripts that draw their pictures |
+| layout/ | one klayout.db script a drawn block, the core's and the macro's scripts, the layers and vias they share, the LEF writer and pin table, and the scripts that draw the pictures |
 | rtl/ | the SAR logic in SystemVerilog |
 | logic/ | synthesis, the netlist-to-SPICE script and the co-simulation split |
 | flow/ | the OpenROAD flow's configuration, constraints, timing and figures of the routed logic |

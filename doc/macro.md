@@ -1,6 +1,6 @@
 # Macro layout
 
-The macro tousar is the analog core tousar_analog and the routed logic tousar_sar inside a VSS ring and a VDD ring. layout/tousar_analog.py places the four drawn blocks and wires them, and layout/tousar.py places the core and the flow's routed GDS, joins them and draws the rings and the pins. `make layout` writes build/layout/tousar_analog.gds, build/layout/tousar.gds and the LEF build/layout/tousar.lef (doc/abstract.md). Both scripts draw straight boxes at positions they name, and neither searches for a path.
+The macro tousar is the analog core tousar_analog and the routed logic tousar_sar inside a VSS ring and a VDD ring. layout/tousar_analog.py places the four drawn blocks and wires them, and layout/tousar.py places the core and the flow's routed GDS, joins them and draws the rings and the pins. `make layout` writes build/layout/tousar_analog.gds, build/layout/tousar.gds and the LEF build/layout/tousar.lef (the note on the macro abstract). Both scripts draw straight boxes at positions they name, and neither searches for a path.
 
 ![Layout of the macro](layout_macro.png)
 
@@ -39,7 +39,7 @@ Each top plate leaves the array on metal 5, over the array's ring of dummies, fr
 
 Between the core and the logic each of the 21 nets has its own metal 2 column, with metal 3 into the core's pin and the logic's. CMP's column and CLKC's each keep an empty column from their neighbours.
 
-The comparator is sensitive to fractions of a femtofarad on one side of its latch, so every wire that leaves it has a mirror image on the other side. With CLKC and the VDD stub on the left only, OA took 0.054 fF more from CLKC and 0.045 fF more from VDD than OB, and the converter's threshold moved by −0.8 mV (doc/failures.md). The logic's own VDD and VSS straps on metal 5 run out to the rings' right sides, and the core's rails to their left sides. The logic's other pins run out on metal 3 to the right edge.
+The comparator is sensitive to fractions of a femtofarad on one side of its latch, so every wire that leaves it has a mirror image on the other side. With CLKC and the VDD stub on the left only, OA took 0.054 fF more from CLKC and 0.045 fF more from VDD than OB, and the converter's threshold moved by −0.8 mV (the failure log). The logic's own VDD and VSS straps on metal 5 run out to the rings' right sides, and the core's rails to their left sides. The logic's other pins run out on metal 3 to the right edge.
 
 ## Checks
 
@@ -48,6 +48,6 @@ The comparator is sensitive to fractions of a femtofarad on one side of its latc
 | Magic DRC, full rules | 0 errors | 0 errors |
 | KLayout DRC | 0 errors | 0 errors |
 | netgen LVS | matches analog/tousar.spice | matches analog/tousar.spice with the routed logic as kit cells |
-| size | 294.3 x 112.4 um | 413.23 x 128.4 um, 0.0531 mm² |
+| size | 294.3 x 114.8 um | 416.23 x 130.8 um, 0.0544 mm² |
 
 The kit's a2111oi_0 and buf_16 each fail Magic's full rules (licon.8a), which the flow's own checks do not run, so synthesis and hold repair leave them out and the macro carries no such cell.

@@ -2,6 +2,59 @@
 
 Each entry names the bench, the corner, the netlist and what the run printed. Runs go through `signoff sim` (or `signoff run` in CI) on one ngspice thread a run. The runs of one day shared an 8-core machine, several at a time, so wall times are longer than CPU times, and CPU times are user plus system time of the whole `signoff sim` call.
 
+## Fifth round: the macro
+
+### CI, timed
+
+.ci/run on a clean clone of commit 742a72d in a mktemp folder with capitals (/tmp/CI_Tousar.VBtS) and an empty HOME, under /usr/bin/time, with nothing else of ours running on the 8-core machine: 379 tests passed, and `signoff run` ended SIGNOFF PASS on all six configurations: signoff/tousar.toml (17 of 17 rows, 6 of 6 planted faults caught), signoff/tousar_macro.toml (total_power and its stretch row printed, DRC, LVS and LEF passed, both planted faults caught), and the four blocks'. It took 43 min 45 s of wall time and 8,905 s of CPU (8,789 s user and 116 s system), against the budget of 10,000 s; with two cores it would take about 75 minutes.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| function (good codes) | 9 | 9 | 9 | 9 |
+| dc_endpoint_error (LSB) | 0.283 | 0.496 | 0.666 | 1 |
+| model_agreement (LSB) | 0.199 | 0.124 | 0.163 | 0.5 |
+| testmode_transitions (LSB) | 0.031 | 0.031 | 0.031 | 0.5 |
+| comparator_noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | 0.8 |
+| comparator_offset, worst of 30 seeds (mV) | 8.33 (sample 1) | | | 10 |
+| sndr (dB) | 59.89 | 58.40 | 60.02 | 56 (stretch 59) |
+| dnl, worst of 200 draws (LSB) | 0.133 | 0.124 | 0.144 | 0.6 |
+| total_power (uW) | 8.199 (VDD 2.084, logic 5.526, VREF 0.595) | | | 10 (stretch 6) |
+| vref_energy (%) | 7.03 | | | 15 |
+| total_power on the extracted macro (uW), signoff/tousar_macro.toml | 9.040 (VDD 8.452, VREF 0.593) | | | 10 (stretch 6) |
+| sample_endpoint_error (LSB), signoff/tousar_sample.toml | 0.326 | 0.448 | 0.196 | 1 |
+| driver_settling (LSB of one side), signoff/tousar_driver.toml | 5.2e-13 | 8.6e-5 | 8.6e-5 | 0.1 |
+| array_dnl (LSB), signoff/tousar_cdac.toml | 0.076 | 0.063 | 0.092 | 0.6 |
+| flow: violations, setup and hold slack (ns) | 0, 55.323, 0.123 | | | 0, ≥ 0, ≥ 0 |
+
+The model printed the worst coupling from a clocked or data wire to a top plate as 0.0061 fF (SAMPLE to TOPN) at every corner, against the plan's 0.05 fF, the gate's own drive at 1.49 fF, and each side's top-plate parasitic at 3.17, 2.74 and 3.64% of the array. Codes of the convert bench were the same as its separate runs'. Transient times that ngspice counted, all runs at once on the 8 cores: convert 538, 519 and 578 s for the nine conversions plus 73 to 79 s for the balance run and 32 to 37 s for the gain run; testmode 1,074, 1,067 and 963 s; power 1,034 s; the macro's power run about 1,000 s, alone once the others had ended. The spec check of signoff/tousar.toml took 1,116 s of wall time, its faults 240 s, and the macro's spec check 1,062 s.
+
+### Layout checks and Magic's CPU
+
+`signoff run signoff/tousar_macro.toml --only drc,lvs,lef` on commit 03a0d89 and again after the comparator's wiring was made symmetric: Magic's full rules and KLayout found no error in the core or the macro, netgen matched both, and the LEF passed signoff's lef check. `signoff extract` of tousar_analog took 2.8 s of wall time, Magic included, and of the whole macro 7.9 s, with 4,245 devices and 13,181 capacitors. Before the kit's a2111oi_0 and buf_16 were left out, Magic's rules found three licon.8a errors in the flow's routed GDS alone (5 s run).
+
+### Benches on the extracted core, while designing
+
+Each run is `signoff sim CONFIG BENCH --corner tt`, with up to three at once on the shared 8-core machine, CPU as user plus system from `time`.
+
+| run | layout | figures | CPU (s) |
+|---|---|---|---|
+| model, tousar.toml | core, first cut | sndr_db 59.886, dnl_worst_lsb 0.133, top-plate coupling worst 0.0061 fF (SAMPLE to TOPN), the gate's own drive 1.49 fF, parasitic 67.8 fF extracted, 3.17% with the fitted 92.7 fF | 86 |
+| comparator_offset and comparator_noise, tousar.toml with the core listed | comparator's own extraction | 8.333 mV (sample 1), 0.239 mV rms, the same as the timed CI of 26b4a41 | 130, 11 |
+| power, tousar_macro.toml | macro, first cut | total_uw 9.144 (VDD 8.557, VREF 0.592), vref_energy_error_pct 7.29, 5 good codes | 1,011 |
+| testmode, tousar.toml | core, first cut, routed co-simulation | stopped after 26 min of CPU and 67 searches; CLKC and CMP took 17.6 fF from each other | stopped |
+| convert, tousar.toml | core, first cut, routed co-simulation | stopped in the threshold run: the comparator was not in the bench's netlist | 31 |
+| testmode, blocks extracted apart, routed co-simulation | blocks | 0.031 LSB, 38 searches | 821 |
+| convert | core, CLKC apart from CMP, CMPN as CMP's twin | 9 codes, endpoint 0.263 LSB, agreement 0.535 LSB (missed), threshold −0.78 mV | 454 |
+| testmode | same | 0.031 LSB, 38 searches | 684 |
+| comparator offset bench on the core, gate tracking | same | −0.458 mV against 0.042 mV for the comparator alone | about 60 |
+| same | CLKC and VDD metal on both sides of the latch | 0.071 mV | about 60 |
+| convert | same, routed co-simulation | 9 codes, endpoint 0.275 LSB, agreement 0.198 LSB, threshold 0.156 mV | 458 |
+| testmode | same, routed co-simulation | no figure: DEC never changed in a test frame, both test searches unlocated after four moves | 1,978 |
+| power, tousar_macro.toml | same | total_uw 9.040 (VDD 8.452, VREF 0.593), vref_energy_error_pct 7.22, 5 good codes | 985 |
+| testmode | same, co-simulation cut from the synthesised netlist | 0.031 LSB, 38 searches | 714 |
+
+The logic from the routed netlist, on the blocks extracted apart (commit ed404e0): convert at tt, ss_cold and ff_hot gave 9 good codes each, endpoint 0.290, 0.447 and 0.582 LSB and agreement 0.244, 0.146 and 0.224 LSB in 385, 430 and 437 s, and the power bench at tt read 7.861 uW in total and 5.292 uW for the logic, 1.156 uW more than the synthesised netlist, in 869 s. The model bench at tt, ss_cold and ff_hot on the array readers by nets (commit 61dad18, blocks apart) read the same SNDR and DNL as before, with the whole top-plate parasitic at 3.01, 2.60 and 3.44% of the array.
+
 ## Fourth round: the drawn blocks and the model's repairs
 
 ### CI, timed
