@@ -182,7 +182,8 @@ def fit_extra(array, measured, vref, vcm):
 
 
 def top_plate_figures(array, extra):
-    """Each side's top-plate parasitic in fF and in percent of its array, and the worst coupling.
+    """Each side's top-plate parasitic in fF and in percent of its array, and the coupling of
+    each clocked or data wire to each top plate with the worst of them.
 
     The whole parasitic adds the fitted EXTRA to the extraction's wiring. The
     worst coupling of a clocked or data wire comes as a figure and a line that
@@ -198,6 +199,9 @@ def top_plate_figures(array, extra):
         figures[f"top_plate_parasitic_{name}_pct"] = 100 * (parasitic + extra) / own
     if array.control is None:
         return figures, "top-plate coupling: the array's netlist holds no clocked or data net of the core"
+    for (net, plate), value in sorted(array.control.items()):
+        if net in netlist.CONTROL:
+            figures[f"top_plate_coupling_{net.lower()}_{plate.lower()}_ff"] = 1e15 * value
     value, net, plate = netlist.worst_coupling(array.control, netlist.CONTROL)
     figures["top_plate_coupling_worst_ff"] = 1e15 * value
     drive, drive_net, drive_plate = netlist.worst_coupling(array.control, netlist.GATE_DRIVE)

@@ -105,6 +105,8 @@ def test_top_plate_figures_of_the_flat_core():
     assert figures["top_plate_parasitic_extracted_p_pct"] == pytest.approx(100 * 40.843e-15 / own)
     assert figures["top_plate_parasitic_n_pct"] == pytest.approx(100 * 140.324e-15 / own)
     assert figures["top_plate_coupling_worst_ff"] == pytest.approx(0.031)
+    assert figures["top_plate_coupling_clkc_topp_ff"] == pytest.approx(0.031)
+    assert len([name for name in figures if name.startswith("top_plate_coupling_") and name.count("_top")]) == 44
     assert named.startswith("top-plate coupling: worst from CLKC to TOPP, and from the gate's drive ")
 
 

@@ -1,6 +1,6 @@
 # Capacitor array layout
 
-The array tousar_cdac is drawn by layout/tousar_cdac.py with klayout.db, and `make layout` writes build/layout/tousar_cdac.gds. The two sides are mirror images, P on the left and N on the right, 260 x 76 um in all. Each side holds 32 columns of 16 sky130_fd_pr__cap_mim_m3_1 units of 2 x 2 um at a 3.6 um pitch, inside a ring of 100 dummy units.
+The array tousar_cdac is drawn by layout/tousar_cdac.py with klayout.db, and `make layout` writes build/layout/tousar_cdac.gds. The two sides are mirror images, P on the left and N on the right, 289 x 76 um in all, with a 34 um channel between them for the sampling gate and the comparator (the macro layout note). Each side holds 32 columns of 16 sky130_fd_pr__cap_mim_m3_1 units of 2 x 2 um at a 3.6 um pitch, inside a ring of 100 dummy units.
 
 ![Layout of tousar_cdac](layout_cdac.png)
 
