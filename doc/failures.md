@@ -153,7 +153,7 @@ The first LEF writer put the negated boundary corner in FOREIGN, reading the poi
 The first cut of the routed netlist kept the clock tree's clkbuf_4 cells as transistors. The convert bench at tt then saw EOC every 8 cycles and codes of 0 to 63, and stopped at the second frame after 545 s of CPU. Icarus switches its registers 1 ps after their clock, and with the tree in SPICE its registers took their clocks through separate bridges from four leaves, each crossing VDD/2 at its own time, so some registers saw others' new values at the same edge. The tree and the clock gates now run in Icarus, which clocks every register at one instant, with their Liberty delays at tt in the output bridges. The same bench then gave the nine codes of the synthesised netlist at all three corners.
 
 ## Comparator's outputs and clock side by side in the core
-The first core ran CLKC and CMP down the channel side by side, 0.5 um apart, and CLKC's track beside DN0's: the extraction gave 17.6 fF from CLKC to CMP and 14.8 fF from CLKC to DN0. The testmode bench at tt then ran 67 searches and more than 26 minutes of CPU where it ran 38 in under 14 minutes before, and we stopped it. CLKC now drops 2.3 um from CMP beyond the VDD strap, VSS tracks lie between CLKC, the comparator's outputs and the data, and CLKC's column in the macro keeps one empty column from each neighbour.
+The first core ran CLKC and CMP down the channel side by side, 0.5 um apart, and CLKC's track beside DN0's: the extraction gave 17.6 fF from CLKC to CMP and 14.8 fF from CLKC to DN0. The testmode bench at tt, with the co-simulation then cut from the routed netlist, ran 67 searches and more than 26 minutes of CPU where it ran 38 in under 14 minutes on the blocks apart, and we stopped it. With CLKC moved away from CMP the same bench ran 38 searches in 684 s, but the routed cut later lost the test-mode decision on its own (below), so we cannot say how much of the first run's trouble the coupling caused. CLKC now drops 2.3 um from CMP beyond the VDD strap, VSS tracks lie between CLKC, the comparator's outputs and the data, and CLKC's column in the macro keeps one empty column from each neighbour.
 
 ## Converter's threshold moved by the core's wiring
 On the extracted core the convert bench at tt resolved the converter's threshold at −0.78 mV against the comparator's 0.04 mV alone, and model_agreement missed at 0.535 LSB. CMP carried its route to the logic, about 30 fF, while CMPN had none; giving CMPN a twin route of the same length did not move the threshold. The comparator offset bench run on the core itself, with the gate tracking, read −0.46 mV. The extraction showed why: CLKC's route and VDD's stub left the comparator on its left side only, over the OA half of the latch, which then took 0.054 fF more from CLKC and 0.045 fF more from VDD than OB. CLKC's bar and VDD's stub now run on to the right as far as to the left, and the same run reads 0.071 mV.
