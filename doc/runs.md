@@ -28,6 +28,8 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 The model printed the worst coupling from a clocked or data wire to a top plate as 0.0061 fF (SAMPLE to TOPN) at every corner, against the plan's 0.05 fF, the gate's own drive at 1.49 fF, and each side's top-plate parasitic at 3.17, 2.74 and 3.64% of the array. Codes of the convert bench were the same as its separate runs'. Transient times that ngspice counted, all runs at once on the 8 cores: convert 538, 519 and 578 s for the nine conversions plus 73 to 79 s for the balance run and 32 to 37 s for the gain run; testmode 1,074, 1,067 and 963 s; power 1,034 s; the macro's power run about 1,000 s, alone once the others had ended. The spec check of signoff/tousar.toml took 1,116 s of wall time, its faults 240 s, and the macro's spec check 1,062 s.
 
+The same run on a clean clone of commit ed611ac, which adds the model's coupling of each clocked or data wire to each top plate, in /tmp/CI_Final.8kgM with an empty HOME: 379 tests, SIGNOFF PASS on all six configurations with the same figures, 42 min 21 s of wall time and 8,151 s of CPU (8,045 s user and 105 s system).
+
 ### Layout checks and Magic's CPU
 
 `signoff run signoff/tousar_macro.toml --only drc,lvs,lef` on commit 03a0d89 and again after the comparator's wiring was made symmetric: Magic's full rules and KLayout found no error in the core or the macro, netgen matched both, and the LEF passed signoff's lef check. `signoff extract` of tousar_analog took 2.8 s of wall time, Magic included, and of the whole macro 7.9 s, with 4,245 devices and 13,181 capacitors. Before the kit's a2111oi_0 and buf_16 were left out, Magic's rules found three licon.8a errors in the flow's routed GDS alone (5 s run).
