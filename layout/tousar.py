@@ -16,17 +16,17 @@ LOGIC_X = 315.0
 LOGIC_Y = -99.0
 LOGIC_SIZE = 84.43
 LOGIC_PIN = 0.8
-LOGIC_ANALOG = ["CMP", "SAMPLE"] + core.DATA + ["CLKC"]
 VDD_STRAPS = (31.84, 59.04)
 VSS_STRAPS = (18.24, 45.44, 72.64)
 STRAP = 1.6
 STRAP_RIGHT = 80.04
 
-# One metal 2 column a net between the core and the logic, CMP and CLKC each a
-# column apart from their neighbours
+# One metal 2 column a net between the core and the logic, with empty columns
+# between CMP and SAMPLE and before CLKC
 COLUMN_FIRST = 294.5
 COLUMN_PITCH = 0.8
-COLUMN_GAPS = {"SAMPLE": 1, "CLKC": 2}
+COLUMNS = ["CMP", None, "SAMPLE"] + core.DATA + [None, None, "CLKC"]
+LOGIC_ANALOG = [name for name in COLUMNS if name]
 
 # Rings: VSS inside, VDD outside, metal 4 up the sides and metal 5 across
 RING = 2.0
@@ -57,9 +57,10 @@ def ring(c, outer, name):
 def core_to_logic(c, pins):
     """Each analog net from the core's pin to the logic's, on its own metal 2 column."""
     top_track = core.track_y(core.TRACKS[0]) + core.TRACK / 2
-    for index, name in enumerate(LOGIC_ANALOG):
-        gaps = sum(count for gap, count in COLUMN_GAPS.items() if LOGIC_ANALOG.index(gap) <= index)
-        x = COLUMN_FIRST + COLUMN_PITCH * (index + gaps)
+    for index, name in enumerate(COLUMNS):
+        if name is None:
+            continue
+        x = COLUMN_FIRST + COLUMN_PITCH * index
         start = core.SAMPLE_PIN_Y if name == "SAMPLE" else core.track_y(name)
         end = LOGIC_Y + pins[name][1]
         if name != "SAMPLE" and end - 0.15 < top_track + 0.3:
