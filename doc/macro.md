@@ -45,6 +45,8 @@ The comparator is sensitive to fractions of a femtofarad on one side of its latc
 
 ## Checks
 
+The checks below come from `signoff run signoff/tousar_macro.toml` in the timed CI of commit 742a72d, and the sizes from the layouts that `make layout` drew there.
+
 | check | tousar_analog | tousar |
 |---|---|---|
 | Magic DRC, full rules | 0 errors | 0 errors |
