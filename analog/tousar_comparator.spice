@@ -12,7 +12,7 @@ XMTAIL TAIL CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 * Input pair
 * 11 um2 a device gives a 2.5 mV pair sigma from the kit's 5.86 mV um, and
 * about 55 fF at the input while integrating. W/L of 29 keeps the ss_cold
-* decision near 90 ns, where the pair runs below threshold. The n-well is
+* decision within 150 ns, where the pair runs below threshold. The n-well is
 * the tail, so no body effect eats the 80 mV of overdrive left at ss_cold.
 XM1 DP INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=18 l=0.62 nf=2
 + ad=2.61 as=5.22 pd=18.58 ps=37.16
@@ -20,8 +20,8 @@ XM2 DN INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=18 l=0.62 nf=2
 + ad=2.61 as=5.22 pd=18.58 ps=37.16
 
 * Cross-coupled PMOS
-* 2 um2 a device, its 5.9 mV pair sigma divided by the integration gain
-* of 13 at tt
+* 2 um2 a device, its 4.2 mV threshold sigma reaching the input at 0.13 of
+* its value at tt and 0.28 at ff_hot
 XM3 OA OB DP VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7
 + ad=0.812 as=0.812 pd=6.18 ps=6.18
 XM4 OB OA DN VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7
@@ -47,14 +47,19 @@ XMRT TAIL CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reset switches
-* minimum size, with 200 ns to discharge a few fF
-XMRP DP CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* Long on purpose. At 0.42 / 0.15 the kit gives each a 56 mV threshold sigma,
+* and on OA and OB that alone was 3.6 mV of input offset at ff_hot, where the
+* switches still hold the nodes while the tail turns on. At 1.5 um the sigma
+* is 7 mV, and the weaker switches let go earlier in CLKC's fall, so the pair
+* integrates for 3 ns instead of 1 ns at ff_hot and divides the latch's
+* mismatch by twice as much.
+XMRP DP CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRN DN CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMRN DN CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRA OA CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMRA OA CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRB OB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMRB OB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SR latch

@@ -44,8 +44,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Only the window and a margin are kept. Some saved device quantities
-* have no points in a transient, and wrdata refuses them.
-tran 10p 1.25u 0.6u 50p
+* have no points in a transient, and wrdata refuses them. The run stops
+* 50 ns short of the next clock edge, because a stop 10 ps before it
+* failed on a timestep too small at tt.
+tran 10p 1.2u 0.6u 50p
 remzerovec
 wrdata energy.txt all
 .endc

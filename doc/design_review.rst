@@ -5,7 +5,7 @@ The design review of the plan found ten faults (R1 to R10), and a second
 reading of the plan and the specification found three more cases (T1 to T3).
 A third round read the first cut as landed and found seven more (F1 to F7),
 and a fourth read the plan beyond the specification and the landed design and
-found six (G1 to G6).
+found six (G1 to G6). H1 came later.
 This table keeps each finding with its failing case, its severity, the fix that is
 now in the design and the test or run that covers it. Where the covering run is
 still to come, the part that will bring it is named and the item is on the
@@ -267,3 +267,9 @@ pending list.
        0.246, 0.312 and 0.295 LSB at tt, ss_cold and ff_hot where the
        held-voltage fit would have read 0.847, 0.793 and 0.708 LSB (commit
        26b4a41, every block extracted, the record of runs).
+   * - H1
+     - Offset binds at every corner, and 30 seeds read 15.4 mV at ff_hot.
+     - serious
+     - Reset switches 0.42 / 1.5 um cut their sigma from 56 to 7 mV and
+       lengthen integration at ff_hot.
+     - comparator_offset at every corner and comparator_offset_ff_hot.

@@ -40,7 +40,6 @@ SAMPLE_GATE_DRIVE = (0.975, 1.305)
 
 # Comparator, inputs at its top, just under the top-plate hops
 COMPARATOR_SHIFT = -59.265
-COMPARATOR_HALF = 8.76
 INP_BAR = -23.66
 INN_BAR = -24.26
 CLKC_BAR = (-5.47, -51.88, -51.58)
@@ -60,9 +59,9 @@ SHIELD_MARGIN = 0.4
 SHIELD_TAB_ROW = 5
 
 # Channel straps, offsets from the axis
-VDD_STRAP = (-11.6, -10.8)
+VDD_STRAP = (-13.2, -12.4)
 VSS_STRAP = (10.8, 11.6)
-CLKC_DROP = (-12.35, -12.05)
+CLKC_DROP = (-13.95, -13.65)
 CMP_DROP = (-9.55, -9.25)
 CMPN_DROP = (9.25, 9.55)
 VCM_RISER = (13.2, 14.0)
@@ -192,7 +191,7 @@ def channel_supplies(c):
 def comparator_outputs(c):
     """CLKC and CMP leave the comparator's left side, CMPN its right, and drop to their tracks.
 
-    CLKC drops beyond the VDD strap, 2.3 um from CMP, because side by side the
+    CLKC drops beyond the VDD strap, 4.1 um from CMP, because side by side the
     two took 17.6 fF from each other.
     """
     outn_bar = (-OUT_BAR[0], OUT_BAR[1], OUT_BAR[2])

@@ -33,7 +33,7 @@ MIRROR = {"DP": "DN", "DN": "DP", "OA": "OB", "OB": "OA", "OUTP": "OUTN", "OUTN"
 # Left half of each row from the axis outward: (kind, w, l, diffusions and gates from left to right).
 # The right half is its mirror image with the sides' nets exchanged.
 LATCH_N = [("n", 0.42, 0.15, ["VSS", "OUTN", "OUTP"]), ("n", 0.42, 0.15, ["OUTP", "OA", "VSS"])]
-RESETS = [("n", 0.42, 0.15, ["OA", "CLKC", "VSS"]), ("n", 0.42, 0.15, ["VSS", "CLKC", "DP"])]
+RESETS = [("n", 0.42, 1.5, ["OA", "CLKC", "VSS"]), ("n", 0.42, 1.5, ["VSS", "CLKC", "DP"])]
 # The cross-coupled NMOS turn VSS to the tail reset, whose diffusions differ left and right
 NMOS_ROW = [("nlvt", 2.0, 0.5, ["OA", "OB", "VSS"]), *reversed(RESETS), *reversed(LATCH_N)]
 NMOS_MIDDLE = ("n", 0.42, 0.15, ["VSS", "CLKC", "TAIL"])

@@ -160,3 +160,17 @@ On the extracted core the convert bench at tt resolved the converter's threshold
 
 ## Routed co-simulation lost the test-mode decision
 With the co-simulation cut from the routed netlist and the blocks extracted apart, the convert and testmode benches passed at tt. On the extracted core the convert bench still gave its nine codes, but the testmode bench at tt never saw DEC change in a test frame, moved both test-mode windows four times and ended with both transitions unlocated after 33 minutes of CPU. The same core with the cut from the synthesised netlist located both within 0.031 LSB in 711 s. d_cosim reported outputs scheduled with impossible delays at every frame's end in both runs, and we did not find which change was lost. The co-simulated benches take the synthesised netlist again, and the item stays open in signoff/pending.
+
+## Comparator offset at ff_hot
+Run with 30 seeds at every corner, the extracted comparator's worst offset was 15.42 mV at ff_hot (sample 1) against 10 mV, with 8.33 mV at tt and 5.86 mV at ss_cold. The row had been run at tt alone. The kit's mismatch on these devices is a threshold shift only (their mobility term is commented out in the models), so a device's share is its threshold sigma times the offset that one millivolt of its threshold makes. We found those sensitivities on the same extraction with the mismatch off, moving each device's delvto by ±10 mV, and with the kit's draws of seed 1 put back in the same way the run read −15.42 mV again. The input pair gave 2.5 mV of sigma at every corner. The largest share at ff_hot came from the four minimum reset switches. The kit scales a 0.42 / 0.15 nfet_01v8's threshold sigma by 4.2 for its size, to 56 mV, and the switches on OA and OB still hold those nodes while the tail turns on during CLKC's 1 ns fall. At ff_hot, where the pair integrated for only 1.09 ns, 0.046 of each switch's threshold reached the input. They made 8.3 mV of seed 1's 15.4 mV. The cross-coupled PMOS and NMOS reached the input at 0.37 and 0.21 of their thresholds there, twice their tt figures.
+
+| sigma from each group (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input pair | 2.49 | 2.48 | 2.52 |
+| reset switches on OA and OB, 0.42 / 0.15 um | 1.34 | 0.58 | 3.59 |
+| reset switches on DP and DN, 0.42 / 0.15 um | 0.22 | 0.14 | 0.66 |
+| cross-coupled PMOS | 1.03 | 0.45 | 2.20 |
+| cross-coupled NMOS | 0.40 | 0.20 | 1.64 |
+| all | 3.04 | 2.60 | 5.22 |
+
+Sizes were then tried by editing the same extraction, with 30 seeds at ff_hot and the decision bench at ss_cold (134.8 ns before). Reset switches of 2 / 0.15 um gave a sample sigma of 3.38 mV, 1 / 0.5 um 3.24 mV, 0.42 / 1 um 3.07 mV (143 ns at ss_cold), 0.42 / 1.5 um 2.83 mV (148 ns) and 0.42 / 2 um 2.64 mV (154 ns). With 1 / 0.5 um switches, a longer tail switch (0.5 / 1 um a finger) or cross-coupled devices of twice the area brought the sigma to 2.81 and 2.53 mV but took the ss_cold decision to 158 and 185 ns. Long switches work twice, because the weaker switches also give way to the pair current earlier in CLKC's fall, and the pair then integrates for 3.1 ns at ff_hot. The reset switches are now 0.42 / 1.5 um, with a 7.4 mV threshold sigma. The comparator grew 2.7 um on each side, and the core's VDD strap and CLKC drop moved 1.6 um outward. Redrawn and extracted, the worst of the 30 seeds is 7.33, 7.69 and 6.83 mV at tt, ss_cold and ff_hot, and the sigma left is 2.61, 2.51 and 3.12 mV, of which the pair is 2.5 mV.
