@@ -13,7 +13,7 @@ Each run's summary, its figures and its CPU time go to build/crossings/BENCH.COR
 
 ## Results
 
-The block figures below are from Magic's extractions of the drawn sampling gate, drivers, comparator and array, with the kit's sky130 models, on commit 26b4a41 (the sampling gate's and the driver's benches on commit 4714a2d, whose gate, driver and array are the same). The tables of the schematic blocks with estimated loads that came before are in the history of this file.
+The block figures below are from Magic's extractions of the drawn sampling gate, drivers, comparator and array, with the kit's sky130 models, on commit 26b4a41 (the comparator's on commit 835d30f, with its long reset switches, and the sampling gate's and the driver's benches on commit 4714a2d, whose gate, driver and array are the same). The tables of the schematic blocks with estimated loads that came before are in the history of this file.
 
 Sampling gate, from switch_resistance (time constant including the 100 ohm source and the drivers' VCM gates, over 0.03 to 1.17 V) and hold_droop.
 
@@ -39,10 +39,10 @@ Comparator, from comparator_decision, comparator_noise and kickback.
 
 | figure | ss_cold | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc | target |
 |---|---|---|---|---|---|
-| decision time for ±0.23 mV (ns) | 134.8 | 12.5 | 134.8 | 6.8 | ≤ 150 (plan) |
-| energy a decision (pJ) | 0.491 | 0.555 | 0.491 | 0.914 | ≤ 0.5 (plan) |
-| input-referred noise, estimate from .noise (mV rms) | 0.382 | 0.323 | 0.382 | 0.289 | ≤ 0.8 (specification) |
-| threshold shift, array switched (mV) | 0.000 | −0.293 | 0.000 | 0.146 | |
+| decision time for ±0.23 mV (ns) | 149.7 | 13.1 | 149.7 | 6.9 | ≤ 150 (plan) |
+| energy a decision (pJ) | 0.501 | 0.572 | 0.501 | 0.931 | ≤ 0.5 (plan) |
+| input-referred noise, estimate from .noise (mV rms) | 0.357 | 0.186 | 0.357 | 0.179 | ≤ 0.8 (specification) |
+| threshold shift, array switched (mV) | 0.000 | −0.264 | 0.000 | 0.123 | |
 
 The decision and noise benches load the comparator with ideal capacitors, so their R and C crossings repeat the figures of ss_cold and ff_hot on the comparator's own extraction, which the R and C corners change only through its wiring.
 
@@ -50,9 +50,9 @@ Every block works at every crossing, and the comparator's noise meets the specif
 
 - The time-constant spread misses the plan's 2 ns at ss_cold (3.20 ns) and at ss_cold_low_rc (2.22 ns), and the worst time constant at ss_cold, 4.92 ns, leaves 0.08 ns to the plan's 5 ns. This is the trade of the 44 um sampling PMOS, which halves its channel charge at the cost of spread (the sampling gate's design note). It was not changed.
 - The sampling error off the line is largest at ss_cold_low_rc, 0.74 LSB, against 0.52 LSB at ss_cold, for the reason given before: the PMOS channel charge left on the plates moves the smaller low-cap units further. The converter was not run there on the drawn blocks.
-- The comparator's decision at ss_cold takes 134.8 ns against the plan's 150 ns, with the drawn wiring on its nodes (78 ns on the schematic with estimated loads).
-- The comparator's energy misses the plan's 0.5 pJ at ff_hot_high_rc (0.914 pJ) and at ff_hot_low_supply (0.555 pJ). It is on the pending list with the ff_hot figure.
-- The comparator's threshold moves by 0.29 mV (0.13 LSB) between every group at VCM and every group switched at ff_hot_low_supply, as on the schematic (0.32 mV), for the reason given in the history of this file: at 1.62 V the pull-down NMOS is weaker than the LVT pull-up, so part of the kick turns differential.
+- The comparator's decision at ss_cold takes 149.7 ns against the plan's 150 ns, with the drawn wiring on its nodes and the long reset switches that hold its offset at ff_hot (78 ns on the schematic with minimum switches and estimated loads).
+- The comparator's energy misses the plan's 0.5 pJ at ff_hot_high_rc (0.931 pJ), at ff_hot_low_supply (0.572 pJ) and by 0.001 pJ at ss_cold. It is on the pending list with the ff_hot figure.
+- The comparator's threshold moves by 0.26 mV (0.12 LSB) between every group at VCM and every group switched at ff_hot_low_supply, as on the schematic (0.32 mV), for the reason given in the history of this file: at 1.62 V the pull-down NMOS is weaker than the LVT pull-up, so part of the kick turns differential.
 
 ## Converter
 
@@ -83,4 +83,4 @@ One ngspice thread a run, user plus system time of the whole `signoff sim` call,
 | comparator_noise | 11 s | 11 s | 12 s | 10 s |
 | kickback | 134 s | 107 s | 126 s | 104 s |
 
-The 24 runs took 1,854 s of CPU in all. hold_droop now integrates with gear at reltol 1e-4 (the failure log).
+The 24 runs took 1,854 s of CPU in all. The comparator's three benches were run again on commit 835d30f, each bench's four corners in one `signoff sim` call beside seven other simulations, and took 17 s, 52 s and 1,040 s of CPU (decision, noise and kickback); the table keeps the earlier runs' times. hold_droop now integrates with gear at reltol 1e-4 (the failure log).

@@ -82,21 +82,21 @@ VREF is 1.2 V through 50 Ω and VCM 0.6 V through 200 Ω at every corner. The in
 
 ## Performance
 
-The source column says what was simulated. Extracted means Magic's extraction of the drawn layout, and every converter bench simulates the extraction of the whole analog core, the wiring between its blocks included. Model means the error and energy model (the model note) with block runs on the same netlists at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. Each run is `signoff sim signoff/tousar.toml BENCH --corner CORNER` unless another configuration is named, and the record of runs gives the commit and CPU of each. CI means the timed CI run of commit 742a72d.
+The source column says what was simulated. Extracted means Magic's extraction of the drawn layout, and every converter bench simulates the extraction of the whole analog core, the wiring between its blocks included. Model means the error and energy model (the model note) with block runs on the same netlists at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. Each run is `signoff sim signoff/tousar.toml BENCH --corner CORNER` unless another configuration is named, and the record of runs gives the commit and CPU of each. CI means the timed CI run of commit 835d30f.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
 | good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted core | convert, CI |
-| endpoint-fit error of the resolved codes (LSB) | 0.283 | 0.496 | 0.666 | ≤ 1 | extracted core | convert, CI |
-| model against transistors, code errors (LSB) | 0.199 | 0.124 | 0.163 | ≤ 0.5 | extracted core and model | convert, CI |
-| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 59.9 | 58.4 | 60.0 | ≥ 56 (stretch 59, missed at ss_cold) | model | model, CI |
+| endpoint-fit error of the resolved codes (LSB) | 0.275 | 0.408 | 0.639 | ≤ 1 | extracted core | convert, CI |
+| model against transistors, code errors (LSB) | 0.238 | 0.328 | 0.185 | ≤ 0.5 | extracted core and model | convert, CI |
+| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 60.2 | 58.5 | 60.4 | ≥ 56 (stretch 59, missed at ss_cold) | model | model, CI |
 | DNL, worst of 200 mismatch draws (LSB) | 0.133 | 0.124 | 0.144 | ≤ 0.6 | model | model, CI |
 | DNL of the array without mismatch (LSB) | 0.076 | 0.063 | 0.092 | ≤ 0.6 | extracted array | signoff/tousar_cdac.toml cdac_weights, CI |
 | full scale, differential (V) | ±1.163 | ±1.168 | ±1.158 | | model | model, CI |
-| clip margin of the −0.5 dBFS sine (mV) | 65.0 | 65.3 | 64.6 | | model | model, CI |
-| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.031 | 0.031 | ≤ 0.5 | extracted core | testmode, CI |
-| comparator noise, estimate (mV rms) | 0.239 | 0.382 | 0.289 | ≤ 0.8 | extracted comparator | comparator_noise, CI |
-| comparator offset, worst of 30 seeds (mV) | 8.33 | | | ≤ 10 | extracted comparator | comparator_offset, CI |
+| clip margin of the −0.5 dBFS sine (mV) | 65.0 | 65.3 | 64.7 | | model | model, CI |
+| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.094 | 0.094 | ≤ 0.5 | extracted core | testmode, CI |
+| comparator noise, estimate (mV rms) | 0.153 | 0.357 | 0.179 | ≤ 0.8 | extracted comparator | comparator_noise, CI |
+| comparator offset, worst of 30 seeds (mV) | 7.33 | 7.69 | 6.83 | ≤ 10 | extracted comparator | comparator_offset, CI |
 | held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | ≤ 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI |
 | driver settling, group 8, worst of the moves (LSB of one side) | 5.2e-13 | 8.6e-5 | 8.6e-5 | ≤ 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI |
 | sampled charge noise, estimate (mV rms) | 0.040 | 0.032 | 0.049 | | model, from each top plate's held capacitance | model, CI |
@@ -105,22 +105,22 @@ The source column says what was simulated. Extracted means Magic's extraction of
 | the sampling gate's own drive to its top plate (fF) | 1.49 | 1.49 | 1.49 | | extracted core | model, CI |
 | top-plate parasitic a side, wiring only (fF) | 67.8 | 67.8 | 67.8 | | extracted core | model, CI |
 | top-plate parasitic a side, with the gate's and comparator's devices (% of the array) | 3.17 | 2.74 | 3.64 | ≤ 3 (the plan's budget, missed at tt and ff_hot) | extracted core and model | model, CI |
-| total power at 200 kS/s (uW) | 8.199 | | | ≤ 10 (stretch 6, missed) | extracted core, routed logic as transistors | power, CI |
-| of which the logic (uW) | 5.526 | | | | extracted core, routed logic as transistors | power, CI |
-| total power of the extracted macro at 200 kS/s (uW) | 9.040 | | | ≤ 10 (stretch 6, missed) | extracted macro, logic included | power, signoff/tousar_macro.toml, CI |
-| VREF energy against the model's closed form (%) | 7.03 | | | ≤ 15 | extracted core and model | power, CI |
+| total power at 200 kS/s (uW) | 8.341 | | | ≤ 10 (stretch 6, missed) | extracted core, routed logic as transistors | power, CI |
+| of which the logic (uW) | 5.632 | | | | extracted core, routed logic as transistors | power, CI |
+| total power of the extracted macro at 200 kS/s (uW) | 9.183 | | | ≤ 10 (stretch 6, missed) | extracted macro, logic included | power, signoff/tousar_macro.toml, CI |
+| VREF energy against the model's closed form (%) | 7.26 | | | ≤ 15 | extracted core and model | power, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, synthesised and routed netlists | logic, CI |
 | routed logic: violations after routing | 0 | | | 0 | layout of the logic, slow and fast corners | flow, CI |
 | routed logic: worst setup slack (ns) | 55.323 | | | ≥ 0 | layout of the logic, worst of slow and fast, 5% derate | flow, CI |
 | routed logic: worst hold slack (ns) | 0.123 | | | ≥ 0 | layout of the logic, worst of slow and fast, 5% derate | flow, CI |
-| comparator decision for 0.23 mV (ns) | 12.0 | 134.8 | 6.8 | | extracted comparator | benches/characterise.toml comparator_decision, commit 26b4a41 |
-| comparator energy a decision (pJ) | 0.660 | 0.491 | 0.914 | | extracted comparator | benches/characterise.toml comparator_decision, commit 26b4a41 |
-| comparator memory, threshold after a high less after a low decision (mV) | 0.030 | 0.002 | 0.154 | | extracted comparator | benches/characterise.toml comparator_memory, commit 26b4a41 |
+| comparator decision for 0.23 mV (ns) | 12.4 | 149.7 | 6.9 | | extracted comparator | benches/characterise.toml comparator_decision, commit 835d30f |
+| comparator energy a decision (pJ) | 0.680 | 0.501 | 0.931 | | extracted comparator | benches/characterise.toml comparator_decision, commit 835d30f |
+| comparator memory, threshold after a high less after a low decision (mV) | 0.022 | 0.002 | 0.096 | | extracted comparator | benches/characterise.toml comparator_memory, commit 835d30f |
 | sampling time constant, worst over 0.03 to 1.17 V (ns) | 1.71 | 4.92 | | | extracted gate and driver | benches/characterise.toml switch_resistance (tt) and benches/crossings.toml (ss_cold), commit 4714a2d |
 | unit capacitance (fF) | 9.245 | 11.239 | 7.517 | | kit model | model, CI |
 | top-plate parasitic of the array alone a side (fF) | 43.1 | 43.1 | 43.1 | | extracted array | signoff/tousar_cdac.toml cdac_weights, CI |
 
-The limits are the specification's rows, and the plan's budgets are marked as such. SNDR and DNL are judged at the worst corner, the comparator offset and power at tt, and the others at every corner. The SNDR record takes the first mismatch draw, the sampled charge noise once a sample, the comparator noise with the array's bounce at each decision, all as seeded Gaussian draws, and the sampling gate's measured tracking error. The stretch SNDR of 59 dB is missed at ss_cold, the corner with the largest comparator noise estimate. The stretch power of 6 uW is missed: the routed logic draws 5.526 uW with its clock tree, hold buffers and the buffer behind CMP, 1.4 uW more than the synthesised netlist did. The macro's own power row takes the routed wires as extracted, which the power bench of the core takes as estimates. The driver's settling is read in units of group 8's one-sided step over 256, half the converter's LSB. The comparator's decision time is for ±0.23 mV taken about zero, outside its threshold with no mismatch (0.04, 0.07 and −0.17 mV at tt, ss_cold and ff_hot) and outside the band over which it remembers its last decision (at most 0.15 mV wide, at ff_hot, against 0.18 mV on the schematic).
+The limits are the specification's rows, and the plan's budgets are marked as such. SNDR and DNL are judged at the worst corner, power at tt, and the others at every corner. The SNDR record takes the first mismatch draw, the sampled charge noise once a sample, the comparator noise with the array's bounce at each decision, all as seeded Gaussian draws, and the sampling gate's measured tracking error. The stretch SNDR of 59 dB is missed at ss_cold, the corner with the largest comparator noise estimate. The stretch power of 6 uW is missed: the routed logic draws 5.632 uW with its clock tree, hold buffers, the buffer behind CMP and the OR gate that drives CLKC. The comparator's long reset switches load CLKC more, and the logic draws 0.106 uW more than in the CI of commit 742a72d. The macro's own power row takes the routed wires as extracted, which the power bench of the core takes as estimates. The driver's settling is read in units of group 8's one-sided step over 256, half the converter's LSB. The comparator's decision time is for ±0.23 mV taken about zero, outside its threshold with no mismatch (0.07, 0.06 and 0.04 mV at tt, ss_cold and ff_hot) and outside the band over which it remembers its last decision (at most 0.10 mV wide, at ff_hot, against 0.18 mV on the schematic).
 
 The flow's rows are the worst of the kit's slow and fast Liberty corners, whatever the bench's corner. The convert and testmode benches co-simulate the synthesised logic, because a co-simulation cut from the routed netlist lost the test-mode decision on the extracted core (the note on the co-simulated logic), so the clock tree and the buffer behind CMP are simulated, as transistors, only in the two power benches.
 

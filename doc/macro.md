@@ -39,13 +39,13 @@ Each top plate leaves the array on metal 5, over the array's ring of dummies, fr
 
 Between the core and the logic each of the 21 nets has its own metal 2 column, with metal 3 into the core's pin and the logic's. CMP's column and CLKC's each keep an empty column from their neighbours.
 
-The model bench prints, from the core's extraction at every corner, the capacitance from each of SAMPLE, CLKC, CMP, CMPN, UP8..UP0 and DN8..DN0 to each top plate. In the CI of commit 742a72d the worst was 0.0061 fF, from SAMPLE to TOPN, against the plan's 0.05 fF, and Magic extracted no capacitance at all from any other of them.
+The model bench prints, from the core's extraction at every corner, the capacitance from each of SAMPLE, CLKC, CMP, CMPN, UP8..UP0 and DN8..DN0 to each top plate. In the CI of commit 835d30f the worst was 0.0061 fF, from SAMPLE to TOPN, against the plan's 0.05 fF, and Magic extracted no capacitance at all from any other of them.
 
 The comparator is sensitive to fractions of a femtofarad on one side of its latch, so every wire that leaves it has a mirror image on the other side. With CLKC and the VDD stub on the left only, OA took 0.054 fF more from CLKC and 0.045 fF more from VDD than OB, and the converter's threshold moved by −0.8 mV (the failure log). The logic's own VDD and VSS straps on metal 5 run out to the rings' right sides, and the core's rails to their left sides. The logic's other pins run out on metal 3 to the right edge.
 
 ## Checks
 
-The checks below come from `signoff run signoff/tousar_macro.toml` in the timed CI of commit 742a72d, and the sizes from the layouts that `make layout` drew there.
+The checks below come from `signoff run signoff/tousar_macro.toml` in the timed CI of commit 835d30f, and the sizes from the layouts that `make layout` drew there.
 
 | check | tousar_analog | tousar |
 |---|---|---|

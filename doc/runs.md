@@ -2,6 +2,60 @@
 
 Each entry names the bench, the corner, the netlist and what the run printed. Runs go through `signoff sim` (or `signoff run` in CI) on one ngspice thread a run. The runs of one day shared an 8-core machine, several at a time, so wall times are longer than CPU times, and CPU times are user plus system time of the whole `signoff sim` call.
 
+## Sixth round: the comparator's offset at every corner
+
+### CI, timed
+
+.ci/run on a clean clone of commit 835d30f in a mktemp folder with capitals (/tmp/CI_Offset.FRhG) and an empty HOME, under /usr/bin/time -v, with nothing else of ours running on the 8-core machine: 379 tests passed, and `signoff run` ended SIGNOFF PASS on all six configurations: signoff/tousar.toml (17 of 17 rows, 6 of 6 planted faults caught), signoff/tousar_macro.toml (total_power and its stretch row printed, DRC, LVS and LEF passed, both planted faults caught), and the four blocks'. signoff/tousar_comparator.toml held comparator_offset at all three corners and comparator_offset_ff_hot. It took 77 min 2 s of wall time and 15,916 s of CPU (15,737 s user and 180 s system), against the budget of 10,000 s.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| function (good codes) | 9 | 9 | 9 | 9 |
+| dc_endpoint_error (LSB) | 0.275 | 0.408 | 0.639 | 1 |
+| model_agreement (LSB) | 0.238 | 0.328 | 0.185 | 0.5 |
+| testmode_transitions (LSB) | 0.031 | 0.094 | 0.094 | 0.5 |
+| comparator_noise, estimate (mV rms) | 0.153 | 0.357 | 0.179 | 0.8 |
+| comparator_offset, worst of 30 seeds (mV) | 7.33 (sample 18) | 7.69 (sample 18) | 6.83 (sample 18) | 10 |
+| sndr (dB) | 60.17 | 58.47 | 60.35 | 56 (stretch 59) |
+| dnl, worst of 200 draws (LSB) | 0.133 | 0.124 | 0.144 | 0.6 |
+| total_power (uW) | 8.341 (VDD 2.122, logic 5.632, VREF 0.593) | | | 10 (stretch 6) |
+| vref_energy (%) | 7.26 | | | 15 |
+| total_power on the extracted macro (uW), signoff/tousar_macro.toml | 9.183 (VDD 8.596, VREF 0.592) | | | 10 (stretch 6) |
+| sample_endpoint_error (LSB), signoff/tousar_sample.toml | 0.326 | 0.448 | 0.196 | 1 |
+| driver_settling (LSB of one side), signoff/tousar_driver.toml | 5.2e-13 | 8.6e-5 | 8.6e-5 | 0.1 |
+| array_dnl (LSB), signoff/tousar_cdac.toml | 0.076 | 0.063 | 0.092 | 0.6 |
+| flow: violations, setup and hold slack (ns) | 0, 55.323, 0.123 | | | 0, ≥ 0, ≥ 0 |
+
+Codes of the convert bench: 70 181 291 402 512 623 733 844 954 at tt, 74 184 294 403 512 622 731 841 950 at ss_cold and 66 177 289 400 512 624 736 847 958 at ff_hot. The converter's threshold, from the pairs of residue and decision, was −0.069, −0.330 and 0.139 mV, against the comparator block run's 0.073, 0.063 and 0.042 mV that the model takes, which is most of the agreement's rise at ss_cold. The testmode bench ran 18 frames at each corner with no window move.
+
+The CPU is over the budget. Transient times that ngspice counted: convert 967, 976 and 913 s for the nine conversions, 124 to 147 s for the balance run and 58 to 75 s for the gain run; testmode 1,726, 1,809 and 1,785 s; power 1,484 s; the macro's power run 1,726 s. For the CI of commit 742a72d the same parts took 519 to 578 s, 73 to 79 s, 32 to 37 s, 963 to 1,074 s, 1,034 s and about 1,000 s. The work did not change: the gain deck of this CI, run once with this core's extraction and once with that of commit c46632e on the same machine at the same time, took 22,616 and 22,617 Newton iterations over 6,576 and 6,532 time points, and 52 and 61 s, and it took 61 s alone after the CI, against 32 to 37 s in the earlier CI. The host was therefore 1.5 to 1.9 times slower for these decks. The offset row at three corners adds 180 runs of comparator_offset (90 in tousar.toml's spec and 90 in its comparator_pair_well fault, where each had 30 before; the comparator's own configuration ran 90 in place of 30, and its own ff_hot row shares those runs), at about 5.8 s each, about 1,050 s. The item is on the pending list.
+
+### Comparator, while designing
+
+The worst of 30 seeds at ff_hot was 15.42 mV (sample 1) on the comparator of commit c46632e, with 8.33 mV at tt and 5.86 mV at ss_cold (`signoff sim signoff/tousar_comparator.toml comparator_offset --corner C --samples 30`). `signoff run signoff/tousar_comparator.toml -j 4` on a worktree of c46632e with the new limits ended SIGNOFF FAIL on both offset rows, in 4 min 33 s of wall time and 640 s of CPU.
+
+The split by device used scratch decks built from those runs, with signoff's start-up file: each device's delvto moved by ±10 mV with the mismatch off (two runs a device), and every device's draw of one seed put back with the mismatch off, which gave −15.417, 3.167 and −6.333 mV for seeds 1, 2 and 3 at ff_hot, as the Monte Carlo runs did. The sizes were then tried by editing the extraction's reset switches, tail switch and cross-coupled devices (30 seeds at ff_hot and comparator_decision at ss_cold for each); the failure log has the figures. Each seed took about 5 s of CPU.
+
+After the change, on commit 835d30f's tree, each `signoff sim` call on one core a run unless named:
+
+| run | figures | CPU (s) |
+|---|---|---|
+| signoff run signoff/tousar_comparator.toml -j 8 | offset 7.33, 7.69 and 6.83 mV, sigma 2.34, 2.26 and 2.81 mV; noise 0.153, 0.357 and 0.179 mV rms | 523 (76 s of wall time) |
+| comparator_offset, ff_hot, 30 seeds, -j 8 | 6.83 mV | 174 |
+| comparator_offset, --samples 0 | 0.073, 0.063 and 0.042 mV | |
+| comparator_noise, three corners | as above | 39 |
+| signoff/tousar.toml convert, tt | 9 codes, 0.275 and 0.238 LSB | 1,120 |
+| signoff/tousar.toml testmode, tt | 0.031 LSB | 1,779 |
+| signoff/tousar.toml model, tt | SNDR 60.17 dB, DNL 0.133 LSB | 153 |
+| signoff/tousar.toml power, tt | 8.341 uW | 1,553 |
+| benches/characterise.toml comparator_decision | 12.4, 149.7 and 6.9 ns; 0.680, 0.501 and 0.931 pJ | 11 |
+| benches/characterise.toml comparator_energy | 0.680, 0.498 and 0.931 pJ | 24 |
+| benches/characterise.toml comparator_memory | 0.022, 0.002 and 0.096 mV | 50 |
+| benches/characterise.toml kickback | shifts 0.000, 0.000 and 0.100 mV | 652 |
+| benches/crossings.toml comparator_decision, noise and kickback, four corners each | the crossings note | 17, 52 and 1,040 |
+
+The four converter runs and the four characterisation runs shared the machine, eight at a time. comparator_energy failed at tt on its first run with a timestep too small at the end of its transient, 10 ps before a clock edge; the deck now stops 50 ns earlier, and the ss_cold and ff_hot figures were the same to the last digit. `signoff run signoff/tousar_macro.toml --only drc,lvs,lef` passed after the core's VDD strap and CLKC drop moved (16 s of wall time). The two planted pair faults, applied to scratch copies of this tree, read 63.1 and −119.7 mV with no mismatch at tt.
+
 ## Fifth round: the macro
 
 ### CI, timed
