@@ -48,11 +48,11 @@ XMRT TAIL CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * Reset switches
 * Long on purpose. At 0.42 / 0.15 the kit gives each a 56 mV threshold sigma,
-* and on OA and OB that alone was 3.6 mV of input offset at ff_hot, where the
+* and on OA and OB that alone was 3.6 mV of offset sigma at ff_hot, where the
 * switches still hold the nodes while the tail turns on. At 1.5 um the sigma
 * is 7 mV, and the weaker switches let go earlier in CLKC's fall, so the pair
-* integrates for 3 ns instead of 1 ns at ff_hot and divides the latch's
-* mismatch by twice as much.
+* integrates for 3 ns instead of 1 ns at ff_hot and the latch's mismatch
+* reaches the input less.
 XMRP DP CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN DN CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
