@@ -83,7 +83,7 @@ The first floorplan gave each net its own track height and read a threshold of 6
 
 These are the sums of every capacitor that Magic extracts on the net, couplings included (`signoff extract signoff/tousar_comparator.toml`).
 
-The threshold with no mismatch comes from `signoff sim signoff/tousar_comparator.toml comparator_offset --corner C --samples 0`. The 0.2 ns column is the same run on a scratch copy of the deck whose clock edges are 0.2 ns instead of 1 ns. The memory is the difference between the threshold after a high decision and the threshold after a low one (benches/comparator_memory.sp, run through a scratch configuration with the same library). Inputs between the two make decisions that alternate.
+The threshold with no mismatch comes from `signoff sim signoff/tousar_comparator.toml comparator_offset --corner C --samples 0`. The 0.2 ns column is the same run on a scratch copy of the deck whose clock edges are 0.2 ns instead of 1 ns. The memory is the difference between the threshold after a high decision and the threshold after a low one (benches/comparator_memory.sp; for this drawing `signoff sim benches/characterise.toml comparator_memory`, and for the earlier ones a scratch configuration with the same library). Inputs between the two make decisions that alternate. The rows of this drawing were run on commit 835d30f, on Magic's extraction of the comparator.
 
 | threshold with no mismatch, memory (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -99,15 +99,15 @@ The memory at ff_hot belongs to the devices, as the schematic has 0.178 mV there
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| offset, worst of 30 seeds (mV) | 7.33 | 7.69 | 6.83 | `signoff run signoff/tousar_comparator.toml -j 8` |
+| offset, worst of 30 seeds (mV) | 7.33 | 7.69 | 6.83 | `signoff run signoff/tousar_comparator.toml -j 8` on commit 835d30f, and its CI |
 | offset, sample sigma of the 30 seeds (mV) | 2.34 | 2.26 | 2.81 | same run |
 | input-referred noise, estimate from .noise (mV rms) | 0.153 | 0.357 | 0.179 | same run |
 | integration time T (ns) | 5.16 | 6.34 | 3.08 | same run |
 | input capacitance while integrating (fF a side) | 56.6 | 42.5 | 60.4 | same run |
 | input capacitance in reset (fF a side) | 88.8 | 91.3 | 84.3 | same run |
-| decision time for ±0.23 mV (ns) | 12.4 | 149.7 | 6.9 | benches/characterise.toml comparator_decision |
-| energy a decision from VDD (pJ) | 0.680 | 0.498 | 0.931 | benches/characterise.toml comparator_energy |
-| threshold shift, every group switched (mV) | 0.000 | 0.000 | 0.100 | benches/characterise.toml kickback |
+| decision time for ±0.23 mV (ns) | 12.4 | 149.7 | 6.9 | benches/characterise.toml comparator_decision, commit 835d30f |
+| energy a decision from VDD (pJ) | 0.680 | 0.498 | 0.931 | benches/characterise.toml comparator_energy, commit 835d30f |
+| threshold shift, every group switched (mV) | 0.000 | 0.000 | 0.100 | benches/characterise.toml kickback, commit 835d30f |
 
 The row of the specification holds at every corner. The worst seed is sample 18 at each corner (−7.33, −7.69 and −6.83 mV), a draw in which the input pair alone makes about −8 mV. A seed's draw goes to the devices in the order of the extracted netlist, which changes with the drawing, so seeds cannot be compared one by one across drawings.
 

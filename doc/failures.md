@@ -174,3 +174,6 @@ Run with 30 seeds at every corner, the extracted comparator's worst offset was 1
 | all | 3.04 | 2.60 | 5.22 |
 
 Sizes were then tried by editing the same extraction, with 30 seeds at ff_hot and the decision bench at ss_cold (134.8 ns before). Reset switches of 2 / 0.15 um gave a sample sigma of 3.38 mV, 1 / 0.5 um 3.24 mV, 0.42 / 1 um 3.07 mV (143 ns at ss_cold), 0.42 / 1.5 um 2.83 mV (148 ns) and 0.42 / 2 um 2.64 mV (154 ns). With 1 / 0.5 um switches, a longer tail switch (0.5 / 1 um a finger) or cross-coupled devices of twice the area brought the sigma to 2.81 and 2.53 mV but took the ss_cold decision to 158 and 185 ns. Long switches work twice, because the weaker switches also give way to the pair current earlier in CLKC's fall, and the pair then integrates for 3.1 ns at ff_hot. The reset switches are now 0.42 / 1.5 um, with a 7.4 mV threshold sigma. The comparator grew 2.7 um on each side, and the core's VDD strap and CLKC drop moved 1.6 um outward. Redrawn and extracted, the worst of the 30 seeds is 7.33, 7.69 and 6.83 mV at tt, ss_cold and ff_hot, and the sigma left is 2.61, 2.51 and 3.12 mV, of which the pair is 2.5 mV.
+
+## Energy bench stopped on a timestep too small
+With the long reset switches, comparator_energy at tt failed at the last point of its transient, which ended 10 ps before a clock edge, with a timestep too small. The deck now stops 50 ns before that edge, past the end of the window it reads, and the ss_cold and ff_hot figures did not change.
