@@ -8,6 +8,8 @@ Each entry names the bench, the corner, the netlist and what the run printed. Ru
 
 .ci/run on a clean clone of commit 835d30f in a mktemp folder with capitals (/tmp/CI_Offset.FRhG) and an empty HOME, under /usr/bin/time -v, with nothing else of ours running on the 8-core machine: 379 tests passed, and `signoff run` ended SIGNOFF PASS on all six configurations: signoff/tousar.toml (17 of 17 rows, 6 of 6 planted faults caught), signoff/tousar_macro.toml (total_power and its stretch row printed, DRC, LVS and LEF passed, both planted faults caught), and the four blocks'. signoff/tousar_comparator.toml held comparator_offset at all three corners and comparator_offset_ff_hot. It took 77 min 2 s of wall time and 15,916 s of CPU (15,737 s user and 180 s system), against the budget of 10,000 s.
 
+The same run on a clean clone of commit 5b1a066, which changes only documents, the pending list's own rows, a netlist comment and one row's reason, in /tmp/CI_Final.4Dx8 with an empty HOME (the clone and `HOME=$(mktemp -d) bash .ci/run`): 379 tests, SIGNOFF PASS on all six configurations, every configuration's values.csv the same as in the run of 835d30f, 82 min 39 s of wall time and 17,574 s of CPU (17,383 s user and 191 s system).
+
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | function (good codes) | 9 | 9 | 9 | 9 |
