@@ -155,7 +155,10 @@ class Driver:
                 xs = [g[name] for name in run]
                 edges = [xs[0] - END - DIFF_END]
                 edges += [(a + b) / 2 for a, b in zip(xs, xs[1:])]
-                edges += [xs[-1] + END + DIFF_END]
+                # The pull-down PD's drain ends 0.01 um short, so that the NMOS
+                # implant, which stops at the cell's side, encloses it by 0.13 um;
+                # its contacts keep 0.05 um of diffusion there, 0.06 um above and below.
+                edges += [xs[-1] + END + DIFF_END - (0.01 if run[-1] == "PD" else 0.0)]
                 for name, left, right in zip(run, edges, edges[1:]):
                     w = widths[name]
                     if top_aligned:
@@ -249,8 +252,11 @@ class Driver:
 
     def rails(self):
         c = self.c
-        # The n-tap keeps the well's 0.18 um enclosure at the cell's sides
-        for y, inset, implant in ((VSS_Y, 0.0, "psdm"), (VDD_Y, 0.18, "nsdm"), (VSS_TOP_Y, 0.0, "psdm")):
+        # The n-tap stops 0.18 um from the cell's sides, the well's enclosure of it.
+        # The p-taps stop 0.14 um from them: their implant, which ends at the sides,
+        # encloses them by more than its 0.125 um, and abutted copies keep 0.28 um
+        # between taps, over the 0.27 um tap spacing.
+        for y, inset, implant in ((VSS_Y, 0.14, "psdm"), (VDD_Y, 0.18, "nsdm"), (VSS_TOP_Y, 0.14, "psdm")):
             c.box("tap", inset, y - 0.205, WIDTH - inset, y + 0.205)
             c.box(implant, 0.0, y - 0.33, WIDTH, y + 0.33)
             c.box("li", 0.0, y - 0.17, WIDTH, y + 0.17)

@@ -18,7 +18,7 @@ The input is sampled on the top plates of two binary arrays of 512 cap_mim_m3_1 
 
 ## Results
 
-The macro is drawn whole: the capacitor array, the sampling gate, the 18 bottom-plate drivers and the comparator placed and wired as the analog core tousar_analog, and the core and the routed logic inside a VDD and VSS ring (layout/tousar_analog.py, layout/tousar.py). The core and the macro are DRC clean in Magic and KLayout and matched in netgen, the macro against its schematic with the routed logic as kit cells, and `make layout` writes the macro's GDS and its LEF. Every converter bench simulates Magic's extraction of the whole core, so the wiring between the blocks is in every figure. In convert and testmode the synthesised logic runs in Icarus through ngspice's d_cosim, with every kit cell at a boundary to an analog block kept as extracted transistors. The power bench runs the routed logic, its clock tree included, with every cell as transistors, and signoff/tousar_macro.toml simulates the extracted macro, its logic as transistors, for the macro's own power row. SNDR and DNL come from the error and energy model (the model note), which takes the extracted core's capacitances and block runs at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient.
+The macro is drawn whole: the capacitor array, the sampling gate, the 18 bottom-plate drivers and the comparator placed and wired as the analog core tousar_analog, and the core and the routed logic inside a VDD and VSS ring (layout/tousar_analog.py, layout/tousar.py). The core and the macro are DRC clean in Magic's full rules and the kit's KLayout deck, keep the implant's enclosure of diffusion and tap (the kit's rules nsd.5a and psd.5a, which that deck leaves out and the tests check with layout/implants.py), and are matched in netgen, the macro against its schematic with the routed logic as kit cells, and `make layout` writes the macro's GDS and its LEF. Every converter bench simulates Magic's extraction of the whole core, so the wiring between the blocks is in every figure. In convert and testmode the synthesised logic runs in Icarus through ngspice's d_cosim, with every kit cell at a boundary to an analog block kept as extracted transistors. The power bench runs the routed logic, its clock tree included, with every cell as transistors, and signoff/tousar_macro.toml simulates the extracted macro, its logic as transistors, for the macro's own power row. SNDR and DNL come from the error and energy model (the model note), which takes the extracted core's capacitances and block runs at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient.
 
 The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs gives the commit, the CPU time and the main figures of each. Every figure in the table comes from the timed CI run of commit 835d30f, whose `.ci/run` took 77 minutes and 15,916 s of CPU in all, against the budget of 10,000 s. That is over the budget. The host ran the same decks 1.5 to 1.9 times slower than for the CI of commit 742a72d (44 minutes, 8,905 s), and the comparator's offset at three corners adds 180 runs, about 1,050 s (the record of runs). The datasheet has every figure with its source and run, and the main curves.
 
@@ -43,10 +43,15 @@ The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner 
 | top-plate parasitic a side, with the gate's and comparator's devices (% of the array) | 3.17 | 2.74 | 3.64 | 3 (the plan's budget, missed) | extracted core and model | model, CI of commit 835d30f |
 | macro size (um) | 416.2 x 130.8 | | | 0.1 mm² (the plan's budget) | layout | make layout, CI of commit 835d30f |
 | DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, 0, match | macro layout | signoff/tousar_macro.toml, CI of commit 835d30f |
+| implant enclosure misses, nsd.5a and psd.5a | 0 | | | 0 | every drawn layout and the macro | tests/test_implants.py, make test of the commit that added it |
 
 The macro as layout/tousar.py draws it, 416 x 131 um (`make layout-picture`): the array's two sides with the sampling gate and the comparator between them, the driver row and its control tracks below, and the routed logic on the right, inside the VSS and VDD rings.
 
 ![Layout of the macro](doc/layout_macro.png)
+
+## Known issues
+
+`signoff run` judges DRC with Magic's full rules and the kit's KLayout deck, and that deck has no rule for the implant's enclosure of diffusion and tap (nsd.5a and psd.5a, 0.125 um). layout/implants.py checks those two rules on every drawn block, the core and the macro in `make test` (tests/test_implants.py). A miss among rules that the sign-off command does not show is listed here by its name, not in signoff/pending. None is open.
 
 The logic is placed and routed by the kit's OpenROAD flow with no violation and positive slack at the slow and fast corners, as the design note on its layout describes. The block benches at the crossings of the supply and temperature ranges were run again on the drawn blocks (the crossings note). signoff/pending lists every open item.
 
@@ -81,7 +86,7 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 | folder | content |
 |---|---|
 | analog/ | the top levels and one SPICE subcircuit a block, and the array's generator |
-| layout/ | one klayout.db script a drawn block, the core's and the macro's scripts, the layers and vias they share, the LEF writer and pin table, and the scripts that draw the pictures |
+| layout/ | one klayout.db script a drawn block, the core's and the macro's scripts, the layers and vias they share, the LEF writer and pin table, the implant-enclosure check, and the scripts that draw the pictures |
 | rtl/ | the SAR logic in SystemVerilog |
 | logic/ | synthesis, the netlist-to-SPICE script and the co-simulation split |
 | flow/ | the OpenROAD flow's configuration, constraints, timing and figures of the routed logic |

@@ -34,7 +34,7 @@ The n-well runs across the whole cell, from the logic's PMOS to the pull-up, and
 
 ## Checks and extraction
 
-`signoff run signoff/tousar_driver.toml` on commit 21eab13 found no DRC error in Magic's full rules or the kit's KLayout deck, and LVS matched 26 devices and 7 ports. Magic extracts each 5 um or 4 um finger as a device of its own, and netgen merges each pair into the schematic's nf = 2 device. The extraction carries 38.4 fF of wiring capacitance. Rerunning signoff's own Magic scripts under `time`, the extraction of the cell took 0.35 s of CPU and Magic's DRC 1.1 s. A scratch row of three abutted copies also passed both DRC decks (`signoff run --only drc`). tests/test_driver_layout.py checks the width, the ports, the rails and the spacing that abutted copies keep across their common edge.
+`signoff run signoff/tousar_driver.toml` on commit 21eab13 found no DRC error in Magic's full rules or the kit's KLayout deck, and LVS matched 26 devices and 7 ports. Magic extracts each 5 um or 4 um finger as a device of its own, and netgen merges each pair into the schematic's nf = 2 device. The extraction carries 38.4 fF of wiring capacitance. Rerunning signoff's own Magic scripts under `time`, the extraction of the cell took 0.35 s of CPU and Magic's DRC 1.1 s. A scratch row of three abutted copies also passed both DRC decks (`signoff run --only drc`). tests/test_driver_layout.py checks the width, the ports, the rails and the spacing that abutted copies keep across their common edge. The kit's KLayout deck has no rule for the implant's enclosure of diffusion and tap (nsd.5a and psd.5a, 0.125 um), and tests/test_implants.py checks it with layout/implants.py. The implants run from side to side, so the two p-taps stop 0.14 um from the sides, and the pull-down's drain ends 0.13 um from the right side; abutted copies keep 0.28 um between their p-taps.
 
 ## Settling on the extracted array
 

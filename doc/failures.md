@@ -177,3 +177,6 @@ Sizes were then tried by editing the same extraction, with 30 seeds at ff_hot an
 
 ## Energy bench stopped on a timestep too small
 With the long reset switches, comparator_energy at tt failed at the last point of its transient, which ended 10 ps before a clock edge, with a timestep too small. The deck now stops 50 ns before that edge, past the end of the window it reads, and the ss_cold and ff_hot figures did not change.
+
+## Driver's p-taps and pull-down drain at the cell's sides
+The driver's implants run from side to side. Its p-taps ran to the sides too, and the pull-down's drain stopped 0.12 um short of the right one, so the implant enclosed them by 0 and 0.12 um against the kit's 0.125 um (nsd.5a, psd.5a). The kit's KLayout deck has neither rule, so sign-off passed the cell, the core and the macro. The p-taps now stop 0.14 um from the sides and the drain 0.13 um, and tests/test_implants.py checks the two rules on every drawn layout.

@@ -108,4 +108,4 @@ flow/picture.py drew the picture from that run's 6_final.gds (`make flow-picture
 
 ## Not covered
 
-The flow bench reads only the router's own DRC and antenna counts. The GDS is checked whole inside the macro (signoff/tousar_macro.toml, the macro layout note): Magic and KLayout DRC, and LVS against the routed netlist as kit cells. Magic's full rules found licon.8a errors in the kit's a2111oi_0 and buf_16, so synthesis and hold repair now leave those two out. The power bench of signoff/tousar.toml simulates the routed netlist with estimated wire loads, and the macro's power run the routed wires as extracted.
+The flow bench reads only the router's own DRC and antenna counts. The GDS is checked whole inside the macro (signoff/tousar_macro.toml, the macro layout note): Magic and KLayout DRC, the implant's enclosure of diffusion and tap (layout/implants.py in `make test`), and LVS against the routed netlist as kit cells. Magic's full rules found licon.8a errors in the kit's a2111oi_0 and buf_16, so synthesis and hold repair now leave those two out. The power bench of signoff/tousar.toml simulates the routed netlist with estimated wire loads, and the macro's power run the routed wires as extracted.

@@ -51,6 +51,7 @@ The checks below come from `signoff run signoff/tousar_macro.toml` in the timed 
 |---|---|---|
 | Magic DRC, full rules | 0 errors | 0 errors |
 | KLayout DRC | 0 errors | 0 errors |
+| implant enclosure, nsd.5a and psd.5a (layout/implants.py, not in the KLayout deck) | 0 misses | 0 misses |
 | netgen LVS | matches analog/tousar.spice | matches analog/tousar.spice with the routed logic as kit cells |
 | size | 294.3 x 114.8 um | 416.23 x 130.8 um, 0.0544 mm² |
 
