@@ -20,30 +20,30 @@ The input is sampled on the top plates of two binary arrays of 512 cap_mim_m3_1 
 
 The macro is drawn whole: the capacitor array, the sampling gate, the 18 bottom-plate drivers and the comparator placed and wired as the analog core tousar_analog, and the core and the routed logic inside a VDD and VSS ring (layout/tousar_analog.py, layout/tousar.py). The core and the macro are DRC clean in Magic's full rules and the kit's KLayout deck, keep the implant's enclosure of diffusion and tap (the kit's rules nsd.5a and psd.5a, which that deck leaves out and the tests check with layout/implants.py), and are matched in netgen, the macro against its schematic with the routed logic as kit cells, and `make layout` writes the macro's GDS and its LEF. Every converter bench simulates Magic's extraction of the whole core, so the wiring between the blocks is in every figure. In convert and testmode the synthesised logic runs in Icarus through ngspice's d_cosim, with every kit cell at a boundary to an analog block kept as extracted transistors. The power bench runs the routed logic, its clock tree included, with every cell as transistors, and signoff/tousar_macro.toml simulates the extracted macro, its logic as transistors, for the macro's own power row. SNDR and DNL come from the error and energy model (the model note), which takes the extracted core's capacitances and block runs at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient.
 
-The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs gives the commit, the CPU time and the main figures of each. Every figure in the table comes from the timed CI run of commit 835d30f, whose `.ci/run` took 77 minutes and 15,916 s of CPU in all, against the budget of 10,000 s. That is over the budget. The host ran the same decks 1.5 to 1.9 times slower than for the CI of commit 742a72d (44 minutes, 8,905 s), and the comparator's offset at three corners adds 180 runs, about 1,050 s (the record of runs). The datasheet has every figure with its source and run, and the main curves.
+The run column names the bench (`signoff sim signoff/tousar.toml BENCH --corner CORNER`, or the configuration named), and the record of runs gives the commit, the CPU time and the main figures of each. Every figure in the table comes from the timed CI run of commit 503cd7b, whose `.ci/run` took 64 minutes and 13,972 s of CPU in all, against the budget of 10,000 s. That is over the budget. The CI of commit 742a72d took 44 minutes and 8,905 s, and since then the comparator's offset at three corners adds 180 runs, about 1,050 s, and the same decks ran more slowly on this host (the record of runs). The datasheet has every figure with its source and run, and the main curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted core | convert, CI of commit 835d30f |
-| endpoint-fit error, resolved codes (LSB) | 0.275 | 0.408 | 0.639 | 1 | extracted core | convert, CI of commit 835d30f |
-| model against transistors, DC code errors (LSB) | 0.238 | 0.328 | 0.185 | 0.5 | extracted core and model | convert, CI of commit 835d30f |
-| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 60.2 | 58.5 | 60.4 | 56 at the worst corner (stretch 59, missed) | model on the extracted core | model, CI of commit 835d30f |
-| DNL, worst of 200 mismatch draws (LSB) | 0.133 | 0.124 | 0.144 | 0.6 | model on the extracted core | model, CI of commit 835d30f |
-| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.094 | 0.094 | 0.5 | extracted core | testmode, CI of commit 835d30f |
-| total power at 200 kS/s (uW) | 8.341 | | | 10 (stretch 6, missed) | extracted core, routed logic as transistors | power, CI of commit 835d30f |
-| total power of the extracted macro at 200 kS/s (uW) | 9.183 | | | 10 (stretch 6, missed) | extracted macro, logic included | power, signoff/tousar_macro.toml, CI of commit 835d30f |
-| VREF energy against the model's closed form (%) | 7.26 | | | 15 | extracted core and model | power, CI of commit 835d30f |
-| routed logic: violations, worst setup and hold slack (ns) | 0, 55.323, 0.123 | | | 0, ≥ 0, ≥ 0 | layout of the logic, worst of the slow and fast corners, 5% derate | flow, CI of commit 835d30f |
-| comparator offset, worst of 30 seeds (mV) | 7.33 | 7.69 | 6.83 | 10 | extracted comparator | comparator_offset, CI of commit 835d30f |
-| comparator noise, estimate (mV rms) | 0.153 | 0.357 | 0.179 | 0.8 | extracted comparator | comparator_noise, CI of commit 835d30f |
-| held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI of commit 835d30f |
-| driver settling, group 8, worst of the moves (LSB) | 5.2e-13 | 8.6e-5 | 8.6e-5 | 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI of commit 835d30f |
-| array DNL without mismatch (LSB) | 0.076 | 0.063 | 0.092 | 0.6 | extracted array | signoff/tousar_cdac.toml, CI of commit 835d30f |
-| worst coupling of a clocked or data wire to a top plate (fF) | 0.0061 | 0.0061 | 0.0061 | 0.05 (the plan's budget) | extracted core | model, CI of commit 835d30f |
-| top-plate parasitic a side, with the gate's and comparator's devices (% of the array) | 3.17 | 2.74 | 3.64 | 3 (the plan's budget, missed) | extracted core and model | model, CI of commit 835d30f |
-| macro size (um) | 416.2 x 130.8 | | | 0.1 mm² (the plan's budget) | layout | make layout, CI of commit 835d30f |
-| DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, 0, match | macro layout | signoff/tousar_macro.toml, CI of commit 835d30f |
-| implant enclosure misses, nsd.5a and psd.5a | 0 | | | 0 | every drawn layout and the macro | tests/test_implants.py, make test of the commit that added it |
+| good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted core | convert, CI of commit 503cd7b |
+| endpoint-fit error, resolved codes (LSB) | 0.258 | 0.418 | 0.637 | 1 | extracted core | convert, CI of commit 503cd7b |
+| model against transistors, DC code errors (LSB) | 0.250 | 0.334 | 0.180 | 0.5 | extracted core and model | convert, CI of commit 503cd7b |
+| SNDR, −0.5 dBFS at 99.6 kHz (dB) | 60.2 | 58.5 | 60.4 | 56 at the worst corner (stretch 59, missed) | model on the extracted core | model, CI of commit 503cd7b |
+| DNL, worst of 200 mismatch draws (LSB) | 0.133 | 0.124 | 0.144 | 0.6 | model on the extracted core | model, CI of commit 503cd7b |
+| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.031 | 0.031 | 0.5 | extracted core | testmode, CI of commit 503cd7b |
+| total power at 200 kS/s (uW) | 8.341 | | | 10 (stretch 6, missed) | extracted core, routed logic as transistors | power, CI of commit 503cd7b |
+| total power of the extracted macro at 200 kS/s (uW) | 9.183 | | | 10 (stretch 6, missed) | extracted macro, logic included | power, signoff/tousar_macro.toml, CI of commit 503cd7b |
+| VREF energy against the model's closed form (%) | 7.26 | | | 15 | extracted core and model | power, CI of commit 503cd7b |
+| routed logic: violations, worst setup and hold slack (ns) | 0, 55.323, 0.123 | | | 0, ≥ 0, ≥ 0 | layout of the logic, worst of the slow and fast corners, 5% derate | flow, CI of commit 503cd7b |
+| comparator offset, worst of 30 seeds (mV) | 7.33 | 7.69 | 6.83 | 10 | extracted comparator | comparator_offset, CI of commit 503cd7b |
+| comparator noise, estimate (mV rms) | 0.153 | 0.357 | 0.179 | 0.8 | extracted comparator | comparator_noise, CI of commit 503cd7b |
+| held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI of commit 503cd7b |
+| driver settling, group 8, worst of the moves (LSB) | 2.2e-12 | 8.6e-5 | 8.6e-5 | 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI of commit 503cd7b |
+| array DNL without mismatch (LSB) | 0.076 | 0.063 | 0.092 | 0.6 | extracted array | signoff/tousar_cdac.toml, CI of commit 503cd7b |
+| worst coupling of a clocked or data wire to a top plate (fF) | 0.0061 | 0.0061 | 0.0061 | 0.05 (the plan's budget) | extracted core | model, CI of commit 503cd7b |
+| top-plate parasitic a side, with the gate's and comparator's devices (% of the array) | 3.17 | 2.74 | 3.64 | 3 (the plan's budget, missed) | extracted core and model | model, CI of commit 503cd7b |
+| macro size (um) | 416.2 x 130.8 | | | 0.1 mm² (the plan's budget) | layout | make layout, CI of commit 503cd7b |
+| DRC errors in Magic and KLayout, LVS | 0, 0, match | | | 0, 0, match | macro layout | signoff/tousar_macro.toml, CI of commit 503cd7b |
+| implant enclosure misses, nsd.5a and psd.5a | 0 | | | 0 | every drawn layout and the macro | tests/test_implants.py, CI of commit 503cd7b |
 
 The macro as layout/tousar.py draws it, 416 x 131 um (`make layout-picture`): the array's two sides with the sampling gate and the comparator between them, the driver row and its control tracks below, and the routed logic on the right, inside the VSS and VDD rings.
 

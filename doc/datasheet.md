@@ -82,23 +82,23 @@ VREF is 1.2 V through 50 Ω and VCM 0.6 V through 200 Ω at every corner. The in
 
 ## Performance
 
-The source column says what was simulated. Extracted means Magic's extraction of the drawn layout, and every converter bench simulates the extraction of the whole analog core, the wiring between its blocks included. Model means the error and energy model (the model note) with block runs on the same netlists at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. Each run is `signoff sim signoff/tousar.toml BENCH --corner CORNER` unless another configuration is named, and the record of runs gives the commit and CPU of each. CI means the timed CI run of commit 835d30f.
+The source column says what was simulated. Extracted means Magic's extraction of the drawn layout, and every converter bench simulates the extraction of the whole analog core, the wiring between its blocks included. Model means the error and energy model (the model note) with block runs on the same netlists at the same corner. Noise figures are estimates from .noise, because ngspice devices make no noise in a transient. Each run is `signoff sim signoff/tousar.toml BENCH --corner CORNER` unless another configuration is named, and the record of runs gives the commit and CPU of each. CI means the timed CI run of commit 503cd7b.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
 | good codes of the nine DC inputs | 9 | 9 | 9 | 9 | extracted core | convert, CI |
-| endpoint-fit error of the resolved codes (LSB) | 0.275 | 0.408 | 0.639 | ≤ 1 | extracted core | convert, CI |
-| model against transistors, code errors (LSB) | 0.238 | 0.328 | 0.185 | ≤ 0.5 | extracted core and model | convert, CI |
+| endpoint-fit error of the resolved codes (LSB) | 0.258 | 0.418 | 0.637 | ≤ 1 | extracted core | convert, CI |
+| model against transistors, code errors (LSB) | 0.250 | 0.334 | 0.180 | ≤ 0.5 | extracted core and model | convert, CI |
 | SNDR, −0.5 dBFS at 99.6 kHz (dB) | 60.2 | 58.5 | 60.4 | ≥ 56 (stretch 59, missed at ss_cold) | model | model, CI |
 | DNL, worst of 200 mismatch draws (LSB) | 0.133 | 0.124 | 0.144 | ≤ 0.6 | model | model, CI |
 | DNL of the array without mismatch (LSB) | 0.076 | 0.063 | 0.092 | ≤ 0.6 | extracted array | signoff/tousar_cdac.toml cdac_weights, CI |
 | full scale, differential (V) | ±1.163 | ±1.168 | ±1.158 | | model | model, CI |
 | clip margin of the −0.5 dBFS sine (mV) | 65.0 | 65.3 | 64.7 | | model | model, CI |
-| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.094 | 0.094 | ≤ 0.5 | extracted core | testmode, CI |
+| test-mode against normal transitions, T(513) and T(768) (LSB) | 0.031 | 0.031 | 0.031 | ≤ 0.5 | extracted core | testmode, CI |
 | comparator noise, estimate (mV rms) | 0.153 | 0.357 | 0.179 | ≤ 0.8 | extracted comparator | comparator_noise, CI |
 | comparator offset, worst of 30 seeds (mV) | 7.33 | 7.69 | 6.83 | ≤ 10 | extracted comparator | comparator_offset, CI |
 | held value of the nine DC inputs, endpoint-fit error (LSB) | 0.326 | 0.448 | 0.196 | ≤ 1 | extracted gate on the extracted array | signoff/tousar_sample.toml, CI |
-| driver settling, group 8, worst of the moves (LSB of one side) | 5.2e-13 | 8.6e-5 | 8.6e-5 | ≤ 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI |
+| driver settling, group 8, worst of the moves (LSB of one side) | 2.2e-12 | 8.6e-5 | 8.6e-5 | ≤ 0.1 | extracted driver on the extracted array | signoff/tousar_driver.toml, CI |
 | sampled charge noise, estimate (mV rms) | 0.040 | 0.032 | 0.049 | | model, from each top plate's held capacitance | model, CI |
 | array bounce at each decision, estimate (mV rms) | 0.118 | 0.105 | 0.136 | | model, .noise with the gate off | model, CI |
 | worst coupling of a clocked or data wire to a top plate (fF) | 0.0061 | 0.0061 | 0.0061 | ≤ 0.05 (the plan's budget) | extracted core | model, CI |

@@ -45,7 +45,7 @@ The comparator is sensitive to fractions of a femtofarad on one side of its latc
 
 ## Checks
 
-The checks below come from `signoff run signoff/tousar_macro.toml` in the timed CI of commit 835d30f, and the sizes from the layouts that `make layout` drew there.
+The checks below come from `signoff run signoff/tousar_macro.toml` in the timed CI of commit 503cd7b, the implant row from tests/test_implants.py in the same run, and the sizes from the layouts that `make layout` drew there.
 
 | check | tousar_analog | tousar |
 |---|---|---|

@@ -2,6 +2,38 @@
 
 Each entry names the bench, the corner, the netlist and what the run printed. Runs go through `signoff sim` (or `signoff run` in CI) on one ngspice thread a run. The runs of one day shared an 8-core machine, several at a time, so wall times are longer than CPU times, and CPU times are user plus system time of the whole `signoff sim` call.
 
+## Seventh round: the implant's enclosure in the driver
+
+### While changing
+
+layout/implants.py on the GDS of commit 9b2880c: 5 misses in tousar_driver (nsd.5a at the pull-down's drain on the right side, psd.5a at both ends of both p-taps), 10 in tousar_analog and 10 in tousar, the two driver rows' ends; none in the comparator, the sampling gate, the array or the routed logic. On commit 503cd7b's GDS it finds none (the array has no diffusion or tap, and the check reads 0 shapes there). `signoff run signoff/tousar_driver.toml --only drawn` and `signoff run signoff/tousar_macro.toml --only drawn` passed DRC, LVS, pex and LEF on the changed layouts (7 s and 17 s for DRC). The driver's extraction differs from the earlier one in the pull-down's drain (ad 0.44 against 0.45 um², pd 2.88 against 2.9 um) and by under 0.01% in six wiring capacitances.
+
+### CI, timed
+
+.ci/run on a clean clone of commit 503cd7b in /tmp/CI_Implant.HXoE with an empty HOME (the clone and `HOME=$(mktemp -d) bash .ci/run`, under /usr/bin/time -v), with nothing else of ours running on the 8-core machine: 395 tests passed, and `signoff run` ended SIGNOFF PASS on all six configurations: signoff/tousar.toml (17 of 17 rows, 6 of 6 planted faults caught), signoff/tousar_macro.toml (total_power and its stretch row printed, DRC, LVS and LEF passed, both planted faults caught), and the four blocks'. It took 63 min 57 s of wall time and 13,972 s of CPU (13,851 s user and 121 s system), against the budget of 10,000 s.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| function (good codes) | 9 | 9 | 9 | 9 |
+| dc_endpoint_error (LSB) | 0.258 | 0.418 | 0.637 | 1 |
+| model_agreement (LSB) | 0.250 | 0.334 | 0.180 | 0.5 |
+| testmode_transitions (LSB) | 0.031 | 0.031 | 0.031 | 0.5 |
+| comparator_noise, estimate (mV rms) | 0.153 | 0.357 | 0.179 | 0.8 |
+| comparator_offset, worst of 30 seeds (mV) | 7.33 (sample 18) | 7.69 (sample 18) | 6.83 (sample 18) | 10 |
+| sndr (dB) | 60.17 | 58.47 | 60.35 | 56 (stretch 59) |
+| dnl, worst of 200 draws (LSB) | 0.133 | 0.124 | 0.144 | 0.6 |
+| total_power (uW) | 8.341 (VDD 2.122, logic 5.632, VREF 0.593) | | | 10 (stretch 6) |
+| vref_energy (%) | 7.26 | | | 15 |
+| total_power on the extracted macro (uW), signoff/tousar_macro.toml | 9.183 (VDD 8.596, VREF 0.591) | | | 10 (stretch 6) |
+| sample_endpoint_error (LSB), signoff/tousar_sample.toml | 0.326 | 0.448 | 0.196 | 1 |
+| driver_settling (LSB of one side), signoff/tousar_driver.toml | 2.2e-12 | 8.6e-5 | 8.6e-5 | 0.1 |
+| array_dnl (LSB), signoff/tousar_cdac.toml | 0.076 | 0.063 | 0.092 | 0.6 |
+| flow: violations, setup and hold slack (ns) | 0, 55.323, 0.123 | | | 0, ≥ 0, ≥ 0 |
+
+Codes of the convert bench: the same as in the CI of commit 835d30f at every corner. The converter's threshold, from the pairs of residue and decision, was −0.088, −0.350 and 0.124 mV. The endpoint-fit error, the model's agreement and the test mode at ss_cold and ff_hot moved against that CI, with the same codes, while the model's figures, the comparator's and the other blocks' stayed the same to the printed digit, but for the driver's settling at tt, which is at the simulator's resolution (2.2e-12 against 5.2e-13 LSB). The top-plate parasitic and the worst coupling to a top plate are as in that CI (3.17, 2.74 and 3.64%; 0.0061 fF).
+
+The CPU is over the budget. Transient times that ngspice counted: convert 816, 831 and 804 s for the nine conversions, 138 to 158 s for the balance run and 87 to 101 s for the gain run; testmode 1,545, 1,573 and 1,528 s; power 1,312 s; the macro's power run 1,329 s. signoff printed 1,699 s of wall time for tousar.toml's rows and 416 s for its faults, and 1,358 s for the macro's rows. The item is on the pending list.
+
 ## Sixth round: the comparator's offset at every corner
 
 ### CI, timed
