@@ -16,9 +16,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kit import LAYERS
+
 ENCLOSURE_UM = 0.125
-DIFF, TAP = (65, 20), (65, 44)
-RULES = (("nsd.5a", (93, 44), (94, 20)), ("psd.5a", (94, 20), (93, 44)))
+DIFF, TAP = LAYERS["diff"], LAYERS["tap"]
+# rule, the implant it judges, the other implant
+RULES = (("nsd.5a", LAYERS["nsdm"], LAYERS["psdm"]), ("psd.5a", LAYERS["psdm"], LAYERS["nsdm"]))
 
 
 def _region(layout, cell, layer):

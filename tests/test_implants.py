@@ -6,13 +6,15 @@ import pytest
 import layout_scripts  # noqa: F401  (puts layout/ on the path)
 
 import implants  # noqa: E402
+from kit import LAYERS  # noqa: E402
 
 ROOT = Path(__file__).parents[1]
 BUILT = ["tousar_driver", "tousar_comparator", "tousar_sample", "tousar_cdac", "tousar_analog", "tousar"]
 NO_DEVICES = {"tousar_cdac"}
 
-N_DIFF = ((65, 20), (93, 44))
-P_TAP = ((65, 44), (94, 20))
+DIFF, TAP, NSDM, PSDM = (LAYERS[name] for name in ("diff", "tap", "nsdm", "psdm"))
+N_DIFF = (DIFF, NSDM)
+P_TAP = (TAP, PSDM)
 
 
 def drawing(*shapes):
@@ -60,27 +62,27 @@ def test_two_short_edges_are_both_found_in_either_order():
 
 def test_a_butting_edge_needs_no_enclosure():
     # one diffusion, n-doped on its left half and p-doped on its right half
-    layout = drawing(((65, 20), 0.0, 0.0, 2.0, 1.0), ((93, 44), -0.125, -0.125, 1.0, 1.125),
-                     ((94, 20), 1.0, -0.125, 2.125, 1.125))
+    layout = drawing((DIFF, 0.0, 0.0, 2.0, 1.0), (NSDM, -0.125, -0.125, 1.0, 1.125),
+                     (PSDM, 1.0, -0.125, 2.125, 1.125))
     assert found(layout) == []
 
 
 def test_the_other_implant_beside_an_edge_does_not_excuse_it():
     # nsdm stops 0.05 um past the diffusion and psdm over no diffusion takes over
-    layout = drawing(((65, 20), 0.0, 0.0, 1.0, 1.0), ((93, 44), -0.125, -0.125, 1.05, 1.125),
-                     ((94, 20), 1.05, -0.125, 2.0, 1.125))
+    layout = drawing((DIFF, 0.0, 0.0, 1.0, 1.0), (NSDM, -0.125, -0.125, 1.05, 1.125),
+                     (PSDM, 1.05, -0.125, 2.0, 1.125))
     assert found(layout) == [("nsd.5a", 1.05, 0.0, 1.125, 1.0)]
 
 
 def test_diffusion_that_leaves_its_implant_is_a_miss():
-    layout = drawing(((65, 20), 0.0, 0.0, 1.5, 1.0), ((93, 44), -0.125, -0.125, 1.0, 1.125))
+    layout = drawing((DIFF, 0.0, 0.0, 1.5, 1.0), (NSDM, -0.125, -0.125, 1.0, 1.125))
     assert found(layout) == [("nsd.5a", 1.0, 0.0, 1.125, 1.0)]
 
 
 def test_a_corner_is_measured_edge_by_edge():
     # the implant's missing corner lies only diagonally off the diffusion
-    layout = drawing(((65, 20), 0.0, 0.0, 1.0, 1.0), ((93, 44), -0.125, -0.125, 1.125, 1.0),
-                     ((93, 44), -0.125, -0.125, 1.0, 1.125))
+    layout = drawing((DIFF, 0.0, 0.0, 1.0, 1.0), (NSDM, -0.125, -0.125, 1.125, 1.0),
+                     (NSDM, -0.125, -0.125, 1.0, 1.125))
     assert found(layout) == []
 
 
