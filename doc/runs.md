@@ -12,6 +12,8 @@ layout/implants.py on the GDS of commit 9b2880c: 5 misses in tousar_driver (nsd.
 
 .ci/run on a clean clone of commit 503cd7b in /tmp/CI_Implant.HXoE with an empty HOME (the clone and `HOME=$(mktemp -d) bash .ci/run`, under /usr/bin/time -v), with nothing else of ours running on the 8-core machine: 395 tests passed, and `signoff run` ended SIGNOFF PASS on all six configurations: signoff/tousar.toml (17 of 17 rows, 6 of 6 planted faults caught), signoff/tousar_macro.toml (total_power and its stretch row printed, DRC, LVS and LEF passed, both planted faults caught), and the four blocks'. It took 63 min 57 s of wall time and 13,972 s of CPU (13,851 s user and 121 s system), against the budget of 10,000 s.
 
+The same run on a clean clone of commit d53c190, whose implant check takes its layers from the kit's table in layout/kit.py and which otherwise changes only documents and the pending CPU row's text, in /tmp/CI_Layers.TGT3 with an empty HOME: 395 tests, SIGNOFF PASS on all six configurations, every configuration's values.csv the same as in the run of 503cd7b, 64 min 41 s of wall time and 14,070 s of CPU (13,952 s user and 118 s system).
+
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | function (good codes) | 9 | 9 | 9 | 9 |
